@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the
+specification and working failing cases through it by hand. A second reading
+of the plan added case S1. Each case below is a fault that the review showed
+with numbers, its severity, what was done about it, and the bench or run that
+now covers it. Figures in the cases are hand estimates, not simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - At -25 dBm a tone the gates see Q_in times the source EMF. With a high
+       input Q and a 3 mA tail the pair steers more current per tone than its
+       tail holds, so IIP3 lands near -15 dBm.
+     - serious
+     - Budgets are taken at the two-tone envelope peak: per-tone drain current
+       at most 0.3 of the tail, Q_in near 2, a 4.4 mA tail, and the gain made
+       up by an output L-section that presents about 300 to 400 ohm a side.
+     - iip3 row at every corner, project row im3_slope (-35 and -25 dBm),
+       ``make sweep``
+   * - R2
+     - A weak cascode lets the cascode node swing far beyond the range in which
+       the auxiliary pair is cubic, so the Volterra sizing does not cancel at
+       the test level.
+     - serious
+     - M3 is sized for gm3 near 30 mS (cascode node under 30 mV a side a tone).
+       The Volterra analysis gives the first cut only; the auxiliary current is
+       set from two-tone runs at -25 dBm.
+     - iip3_gain row, linearizer bench, ``make sweep`` with the auxiliary tail
+       on and off
+   * - R3
+     - With an input Q of 3 to 4, a 5 % shift of the input resonance over
+       process and MIM spread lifts S11 above -8 dB at the band edges.
+     - serious
+     - Q_in near 2, set by a MIM shunt from gate to source rather than by Cgs,
+       so a 6 % shift still holds S11.
+     - s11 row at every corner
+   * - R4
+     - In common mode the current-source tail makes each M1 a source follower
+       into a capacitive node, and the input loop shows negative resistance
+       between 2 and 4 GHz. K of the differential two-port cannot see it.
+     - serious
+     - The tail node is damped in common mode by a MIM in series with a poly
+       resistor to vss. The differential path does not see it.
+     - project row cm_stability (common-mode mu factor), function rows with a
+       common-mode kick, cmrr row
+   * - R5
+     - A PTAT auxiliary current at a fixed code over-cancels at -40 C, because
+       the weak-inversion a3 grows as 1/T^2 at fixed current while the main g3
+       barely moves.
+     - serious
+     - An ideal-current search finds the best auxiliary current at -40, 27 and
+       85 C for each process, and the PTAT cell's law is chosen from it.
+     - iip3 row at the hot and cold corners, trim bench (IIP3 at -40 and 85 C
+       with the table's code)
+   * - R6
+     - A cubic model of each pair folds back inside the two-tone swing and
+       reports the small-signal IIP3.
+     - serious
+     - The model uses a tail-limited large-signal law for each pair, fitted
+       over the full tail range, with the lumped parts kept in SPICE.
+     - model_agreement row (not built yet, listed as pending)
+   * - R7
+     - The DAC law I_unit (8 + code) spans 1.875 to 1, not the range the first
+       budget assumed.
+     - minor
+     - One law. I_unit puts the typical optimum near the middle codes.
+     - trim bench (best code at each process)
+   * - R8
+     - A trim search at all five corners repeats the three processes at 27 C.
+     - minor
+     - The trim bench runs at tt, ss_hot and ff_hot only.
+     - trim rows
+   * - R9
+     - The start-up rows only ask for a minimum current after one ramp, so a
+       start-up device that never lets go passes.
+     - minor
+     - Project rows hold each start-up device's current after settling below
+       1 % of its cell's reference, at a 100 ns and a 1 ms ramp.
+     - startup_release rows (powerup and startup benches)
+   * - R10
+     - DC-coupled 50 ohm ports on outputs that sit at vdd draw about 30 mA
+       each.
+     - minor
+     - Every single-ended output port of a bench is DC blocked. The inputs are
+       blocked by the match.
+     - sparam bench
+   * - R11
+     - A noisy 100 ohm load adds about 0.35 dB to the noise figure.
+     - minor
+     - The noise bench's load is noiseless.
+     - nf row
+   * - R12
+     - A 40 kohm gate resistor with a 10 pF block settles in about 0.4 us.
+     - minor
+     - Cb is 2.5 pF inside the match, and the function bench waits more than
+       five time constants before the kick and the tone.
+     - function rows
+   * - R13
+     - 1 nH of bond wire against 20 pF of decoupling resonates near 1.1 GHz
+       on the node that feeds the cascode gates and the tanks.
+     - minor
+     - The decoupling has a series poly resistor near the bond-wire loop's
+       characteristic impedance, and the cascode gates take vdd through an RC
+       filter.
+     - function rows (supply ramp and kick), stability row
+   * - R14
+     - The simulator's floor must sit below the IM3 being measured (about
+       -56 dBc at +3 dBm IIP3).
+     - minor
+     - The two-tone step is 2 ps, and the measurement is tested on a linear
+       fixture under the same settings, which must show IM3 below -90 dBc.
+     - tests/test_twotone.py (linear fixture)
+   * - S1
+     - ngspice gives the source resistors the corner temperature, so at 85 C
+       the bench divides by the noise of a 358 K source and reads the noise
+       figure low, in the passing direction.
+     - serious
+     - The noise bench holds both source resistors at 290 K at every corner,
+       and the noise figure is the total output noise over the source's part
+       at 290 K.
+     - nf row at every corner, tests/test_noise.py

@@ -1,0 +1,1 @@
+"""apd_lna bench measurements"""

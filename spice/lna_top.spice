@@ -1,0 +1,55 @@
+* apd_lna top level
+.subckt lna_top inp inn outp outn vdd vss trim0 trim1 trim2 aux_en
+
+* core and bias cells
+XCORE gatep gaten srcp srcn tail dp dn imain iaux vcas vdd vss lna_core
+XCGM imain vdd vss bias_cgm
+XPTAT iaux trim0 trim1 trim2 aux_en vdd vss bias_ptat
+
+* input match, Q_in near 2
+XCBP inp lgp capacitor_q c=2.5p q=50
+XCBN inn lgn capacitor_q c=2.5p q=50
+XLGP lgp gatep inductor_q l=14n q=30
+XLGN lgn gaten inductor_q l=14n q=30
+* Shunt gate to source so a MIM, not Cgs, sets the input Q.
+XCEP gatep srcp sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+XCEN gaten srcn sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+
+* source degeneration
+XLSP srcp tail inductor_q l=1.2n q=10
+XLSN srcn tail inductor_q l=1.2n q=10
+
+* tail damping
+* Damp the common mode of the tail, which otherwise lets each M1 run as a
+* source follower into a capacitive node and oscillate near 3 GHz.
+XRTD tail tdamp vss sky130_fd_pr__res_high_po w=4 l=1.5
+XCTD tdamp vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
+
+* output L-section, 300 to 400 ohm a side at the drains
+XLDP dp vdd inductor_q l=12n q=10
+XLDN dn vdd inductor_q l=12n q=10
+XLOP dp outp inductor_q l=10n q=10
+XLON dn outn inductor_q l=10n q=10
+XCDP dp vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+XCDN dn vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+
+* cascode-gate filter
+XRCAS vdd vcas vss sky130_fd_pr__res_high_po w=1 l=30
+XCCAS vcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* damped supply decoupling
+* Series poly of about 10 ohm matches the bond-wire loop, so the supply
+* resonance near 1.1 GHz stays low-Q.
+XRDEC vdd vdec vss sky130_fd_pr__res_high_po w=60 l=0.5
+XCDEC vdec vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* wire-load estimates, routes outside the core
+CWGP gatep vss 40f
+CWGN gaten vss 40f
+CWSP srcp vss 20f
+CWSN srcn vss 20f
+CWDP dp vss 40f
+CWDN dn vss 40f
+CWOP outp vss 40f
+CWON outn vss 40f
+.ends lna_top
