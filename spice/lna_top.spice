@@ -22,8 +22,8 @@ XLSN srcn tail inductor_q l=1.2n q=10
 * tail damping
 * Damp the common mode of the tail, which otherwise lets each M1 run as a
 * source follower into a capacitive node and oscillate near 3 GHz.
-XRTD tail tdamp vss sky130_fd_pr__res_high_po w=4 l=1.5
-XCTD tdamp vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
+XRTD tail tdamp vss sky130_fd_pr__res_high_po w=8 l=1.5
+XCTD tdamp vss sky130_fd_pr__cap_mim_m3_1 w=170 l=170
 
 * output L-section, 300 to 400 ohm a side at the drains
 XLDP dp vdd inductor_q l=12n q=10
