@@ -28,11 +28,11 @@ XMOD imain pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32
 
 * Start the core
 * The start-up is a latch, so it draws only leakage once released. Its lvt side
-* conducts first on a slow ramp and XC1, XC2 tip it on a fast one, so it always
-* wakes up set. XMSU2 clears it as soon as nb rises.
+* conducts first on a slow ramp and XC1, XC2 tip it on a fast one, so it wakes up
+* set whenever the core is dead. XMSU2 clears it, or keeps it clear, once nb rises.
 XMSU1 pg su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls pg down while su is high
-XMSU2 su nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ several times stronger than XMSU3 once nb is up
-XMSU3 su sub vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, about 1 uA
+XMSU2 su nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 19 times XMSU3 or more once nb is up
+XMSU3 su sub vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, 0.6 to 2 uA
 XMSU4 sub su vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak high-Vt side of the latch
 XMSU5 sub su vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong lvt side of the latch
 XC1 vdd su sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, holds su at vdd on a fast ramp
