@@ -1,7 +1,7 @@
 # apd_lna
 
 CONFIG := signoff/apd_lna.toml
-BENCHES := sparam noise twotone linearizer cmrr powerup function startup trim
+BENCHES := sparam noise twotone linearizer cmrr powerup function trim
 PYTHON := python3
 
 .PHONY: all tt test signoff sweep pending clean

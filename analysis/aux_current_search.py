@@ -1,6 +1,7 @@
 """Ideal-current search for the best auxiliary tail current."""
 
 import argparse
+import os
 import subprocess
 import sys
 import tempfile
@@ -45,9 +46,13 @@ def run(job):
     process, temp, aux_reference, folder = job
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck(process, temp, aux_reference))
+
+    # The kit's models need the HSPICE compatibility mode of ngspice.
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, timeout=600)
+                              stderr=subprocess.STDOUT, timeout=600, env=environment)
     if done.returncode != 0:
         raise RuntimeError(f"ngspice failed in {folder}")
     figures, _ = two_tone(folder / "twotone_tran.dat", folder / "twotone_ac.dat",

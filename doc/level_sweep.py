@@ -1,5 +1,6 @@
 """Two-tone level sweep on the transistors at tt."""
 
+import os
 import re
 import subprocess
 import sys
@@ -30,21 +31,33 @@ def deck(pin):
             f".param vdd=1.8 process_index=0\n{cells}\n{body}")
 
 
-def run(job):
-    pin, folder = job
+def simulate(pin, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck(pin))
+
+    # The kit's models need the HSPICE compatibility mode of ngspice.
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, timeout=900)
+                              stderr=subprocess.STDOUT, timeout=900, env=environment)
     if done.returncode != 0:
-        raise RuntimeError(f"ngspice failed at {pin} dBm in {folder}")
+        raise RuntimeError(f"ngspice exited with {done.returncode}, see {folder}/run.log")
     result = {}
     for state in ("on", "off"):
-        figures, levels = two_tone(folder / f"linearizer_{state}_tran.dat",
-                                   folder / f"linearizer_{state}_ac.dat",
-                                   pin=pin, f1=2.05e9, f2=2.15e9)
-        result[state] = (figures, levels)
+        result[state] = two_tone(folder / f"linearizer_{state}_tran.dat",
+                                 folder / f"linearizer_{state}_ac.dat",
+                                 pin=pin, f1=2.05e9, f2=2.15e9)
+    return result
+
+
+def run(job):
+    pin, folder = job
+    try:
+        result = simulate(pin, folder)
+    except Exception as error:  # noqa: BLE001
+        print(f"sweep: {pin} dBm FAILED: {error}", file=sys.stderr)
+        return {"error": f"{type(error).__name__}: {error}"}
     print(f"sweep: {pin} dBm done", file=sys.stderr)
     return result
 
@@ -89,7 +102,12 @@ def main():
         "     - High IM3 on (dBc)",
         "     - IIP3 gain (dB)",
     ]
+    failures = []
     for pin, result in zip(LEVELS, results):
+        if "error" in result:
+            failures.append(f"{pin} dBm: {result['error']}")
+            lines += [f"   * - {pin}"] + ["     - failed"] * 6
+            continue
         on, off = result["on"][0], result["off"][0]
         lines += [
             f"   * - {pin}",
@@ -100,15 +118,20 @@ def main():
             f"     - {on['im3_high_dbc']:.1f}",
             f"     - {on['iip3_dbm'] - off['iip3_dbm']:.2f}",
         ]
+    if failures:
+        lines += ["", "These levels failed to run or to measure:", ""]
+        lines += [f"- {failure}" for failure in failures]
     (ROOT / "doc/level_sweep.rst").write_text("\n".join(lines) + "\n")
 
     # plot output tone and the worse IM3 product against input level
     figure, axis = plot.subplots(figsize=(6, 4.2), dpi=100)
+    measured = [(pin, result) for pin, result in zip(LEVELS, results) if "error" not in result]
+    levels = [pin for pin, _ in measured]
     for state, style in (("on", "-"), ("off", "--")):
-        tone = [result[state][1]["tone1"] for result in results]
-        im3 = [max(result[state][1]["low"], result[state][1]["high"]) for result in results]
-        axis.plot(LEVELS, tone, "k" + style, marker="o", label=f"tone, auxiliary {state}")
-        axis.plot(LEVELS, im3, "r" + style, marker="s", label=f"worse IM3, auxiliary {state}")
+        tone = [result[state][1]["tone1"] for _, result in measured]
+        im3 = [max(result[state][1]["low"], result[state][1]["high"]) for _, result in measured]
+        axis.plot(levels, tone, "k" + style, marker="o", label=f"tone, auxiliary {state}")
+        axis.plot(levels, im3, "r" + style, marker="s", label=f"worse IM3, auxiliary {state}")
     axis.set_xlabel("input power a tone (dBm)")
     axis.set_ylabel("output power (dBm)")
     axis.set_title("apd_lna two-tone sweep, schematic, tt", fontsize=10)
@@ -118,6 +141,8 @@ def main():
     figure.tight_layout()
     figure.savefig(ROOT / "doc/level_sweep.png")
     print("sweep: wrote doc/level_sweep.rst and doc/level_sweep.png", file=sys.stderr)
+    if failures:
+        sys.exit(f"sweep: {len(failures)} of {len(LEVELS)} levels failed")
 
 
 if __name__ == "__main__":

@@ -26,16 +26,21 @@ XRTD tail tdamp vss sky130_fd_pr__res_high_po w=8 l=1.5
 XCTD tdamp vss sky130_fd_pr__cap_mim_m3_1 w=170 l=170
 
 * output L-section, 300 to 400 ohm a side at the drains
-XLDP dp vdd inductor_q l=12n q=10
-XLDN dn vdd inductor_q l=12n q=10
-XLOP dp outp inductor_q l=10n q=10
-XLON dn outn inductor_q l=10n q=10
-XCDP dp vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
-XCDN dn vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+* Tune the drain tank near 2.5 GHz, about 37 degrees inductive at 2.1 GHz.
+* The detuning turns the aux pair's drain-driven IM3 so that it cancels both
+* IM3 products; tuned to 2.1 GHz it leaves the upper product 50 degrees off.
+XLDP dp vdd inductor_q l=30n q=10 $ large, so Lo sets the tank and Q stays low
+XLDN dn vdd inductor_q l=30n q=10
+XLOP dp outp inductor_q l=12n q=10 $ about 400 ohm with Ld loss, the plan's limit
+XLON dn outn inductor_q l=12n q=10
+XCDP dp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCDN dn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * cascode-gate filter
+* Keep XCCAS near 0.8 pF. A stiffer vcas lets the common-mode drain resonance
+* near 2.65 GHz show as negative common-mode input resistance.
 XRCAS vdd vcas vss sky130_fd_pr__res_high_po w=1 l=30
-XCCAS vcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCCAS vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * damped supply decoupling
 * Series poly of about 10 ohm matches the bond-wire loop, so the supply
