@@ -1,9 +1,9 @@
 * Trim code table
 * The code is chosen per process at 27 C and 1.8 V by the trim bench, then held
 * over supply and temperature. process_index: 0 typical, 1 slow, 2 fast.
-.param trim_code_tt = 6
-.param trim_code_ss = 7
-.param trim_code_ff = 0
+.param trim_code_tt = 3
+.param trim_code_ss = 6
+.param trim_code_ff = 1
 .param trim_code = {process_index == 1 ? trim_code_ss : (process_index == 2 ? trim_code_ff : trim_code_tt)}
 
 * bit levels for the static trim pins
