@@ -95,3 +95,100 @@ their figures did not agree with the sign-off benches. On the same deck at
 tt, the lower IM3 product fell by 3.3 dB with the auxiliary tail on instead of
 22 dB. Both scripts now write a ``.spiceinit`` with that setting and one
 thread into each run folder, and the earlier search result was discarded.
+
+Best trim codes at the ends of the DAC
+--------------------------------------
+
+With the DAC law I_unit (8 + code) and a 40 um auxiliary pair, the trim bench
+put the best code at 6 for tt, at 7 and still rising for ss, and at 0 and
+still rising towards lower codes for ff (27 C, 1.8 V, ``signoff sim
+signoff/apd_lna.toml trim`` at commit 7c7b920). Runs with ideal reference
+currents showed that the slow process needs about three times the fast
+process's auxiliary current at 27 C. The PTAT cell moves the other way (its
+poly resistor is at the high corner at ss), and a DAC with a base of eight
+units spans only 1.875 to 1. The small 2 to 8 auxiliary mirror also went into
+triode at ss, so 100 uA of reference gave 309 uA of tail instead of 400 uA.
+
+The DAC now has no base: the tail reference is I_unit times the code, with
+27 uA a unit, and code 0 leaves the auxiliary tail off. The auxiliary pair is
+30 um wide, closer to moderate inversion, which lowers the slow process's
+extra need to about 1.45 times the typical current, and the mirror is 8 to
+32. The best codes are now 3 at tt, 6 at ss and 1 at ff (IIP3 2.75, 0.61 and
+1.31 dBm; ``signoff run`` at commit 07e8bf3). The cost is a 33 % current step
+at the typical code, where IIP3 falls to 1.02 and 0.78 dBm at codes 2 and 4.
+
+Auxiliary tail headroom at ss_cold
+----------------------------------
+
+With more auxiliary current at the slow process, the auxiliary tail kept only
+68 mV of VDS at ss_cold and 1.62 V, against the 100 mV of the specification.
+The cascode node sat at 0.73 V there, one nfet_01v8 VGS below the cascode
+gate, and the auxiliary pair's VGS took most of it. The cascodes are now
+nfet_01v8_lvt, which lifts the cascode node by about 0.15 V. The auxiliary
+tail keeps 133 mV at 375 uA (``signoff run`` at commit 07e8bf3). IIP3 gain at
+tt is 7.8 dB with the lvt cascodes, against 8.2 dB with nfet_01v8 cascodes
+(``signoff sim`` of the linearizer bench on the same circuit otherwise).
+
+Cancellation holds at the test level only
+-----------------------------------------
+
+The level sweep (``make sweep`` at commit 07e8bf3) shows that the IIP3 gain
+of 7.8 dB is reached at -25 dBm a tone only. It is 1.9 dB at -45 dBm, 2.3 dB
+at -35 dBm and 2.1 dB at -20 dBm, while the main pair alone stays near
+-5 dBm from -45 to -20 dBm. At small signal the auxiliary pair's third-order
+term is only about a fifth of what cancellation needs, and its IM3 grows
+faster than the cube of the level up to -25 dBm, where it meets the main
+IM3. The worse product's IM3 slope from -35 to -25 dBm is therefore 1.70 at
+tt, against 2.5 to 3.5 in the project's row. Three attempts at a design that
+meets both that row and the IIP3 gain of the specification, each a
+``signoff sim`` of the twotone bench at tt on a copy:
+
+1. The trim code of the present circuit, 2 to 7. The slope reaches 2.47 to
+   2.74 at code 7, where IIP3 is +0.30 dBm (5.3 dB of gain). At codes 3 and 2
+   IIP3 is 2.75 and 1.02 dBm with slopes of 1.70 and 2.10.
+2. The small-signal sizing of the Volterra analysis: a 288 um auxiliary pair
+   and 0.2 to 1.5 mA of tail. The slopes are 1.8 to 2.9, but the pair is
+   overdriven at -25 dBm and IIP3 falls to -2.9 dBm at the lowest current and
+   -12.8 dBm at the highest.
+3. A 60 um auxiliary pair at codes 2 to 7. IIP3 is +1.09 dBm at code 2 with
+   slopes of 0.99 and 1.91. The slope is in range from code 6 up, where IIP3
+   is -5.4 dBm or lower, below the figure with the auxiliary tail off.
+
+In every case the slope is in range only where the auxiliary pair no longer
+cancels at -25 dBm. The row stays open with its best figure, 1.70 at tt.
+
+Temperature law of the auxiliary current
+----------------------------------------
+
+Ideal reference currents into the 4 to 1 auxiliary mirror, with 100 uA into
+the main mirror, give these best currents at -25 dBm a tone
+(``analysis/aux_current_search.py`` at commit 07e8bf3, steps of 10 uA to
+80 uA and of 20 uA above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - -40 C (uA)
+     - 27 C (uA)
+     - 85 C (uA)
+   * - tt
+     - 50
+     - 70
+     - 120
+   * - ss
+     - 70
+     - 140 or more
+     - 140 or more
+   * - ff
+     - 50
+     - 60
+     - 70
+
+At tt the best current at -40 and 85 C is 0.71 and 1.7 times its 27 C value.
+The PTAT cell gives 0.85 and 1.13, so its law is not within the 15 % that the
+design review asks for, and a steeper law has not been tried yet. With the
+table's code the trim bench reads IIP3
+of 0.89 and 2.73 dBm at -40 and 85 C at tt, -1.85 and 0.64 dBm at ss and
+-2.50 and 1.46 dBm at ff (``signoff run`` at commit 07e8bf3), so the iip3 row
+holds at every corner, the worst being -4.44 dBm at ss_cold.

@@ -58,7 +58,10 @@ now covers it. Figures in the cases are hand estimates, not simulations.
        barely moves.
      - serious
      - An ideal-current search finds the best auxiliary current at -40, 27 and
-       85 C for each process, and the PTAT cell's law is chosen from it.
+       85 C for each process, and the PTAT cell's law is chosen from it. The
+       search wants a steeper law than the PTAT cell gives (0.71 and 1.7 of
+       the 27 C current at tt against 0.85 and 1.13), so this fix is still
+       open and listed as pending.
      - iip3 row at the hot and cold corners, trim bench (IIP3 at -40 and 85 C
        with the table's code)
    * - R6
@@ -72,8 +75,10 @@ now covers it. Figures in the cases are hand estimates, not simulations.
      - The DAC law I_unit (8 + code) spans 1.875 to 1, not the range the first
        budget assumed.
      - minor
-     - One law. I_unit puts the typical optimum near the middle codes.
-     - trim bench (best code at each process)
+     - One law, I_unit times the code with no base, so code 0 is off. A base
+       cannot span the three to one that the slow and fast processes need.
+       The best codes are 3 at tt, 6 at ss and 1 at ff.
+     - trim bench (best code at each process), trim_table row
    * - R8
      - A trim search at all five corners repeats the three processes at 27 C.
      - minor

@@ -35,7 +35,7 @@ The rows marked "extracted" in the specification are measured on the schematic u
 | inp, inn | input | RF input, 100 ohm differential, DC blocked by the match |
 | outp, outn | output | RF output at vdd through the output section, 100 ohm differential load |
 | vdd, vss | supply | 1.62 to 1.98 V |
-| trim2, trim1, trim0 | input, static | Auxiliary tail code, binary, trim2 the MSB, full-swing levels |
+| trim2, trim1, trim0 | input, static | Auxiliary tail code, binary, trim2 the MSB, full-swing levels; code 0 turns the auxiliary tail off |
 | aux_en | input, static | High turns the auxiliary tail on; low turns it fully off |
 
 ## Running it
