@@ -9,13 +9,16 @@ PYTHON := python3
 all: test tt
 
 # typical-corner benches and the results table
+# A bench with a missed row or an error is named at the end, after the table.
 tt:
-	@for bench in $(BENCHES); do \
+	@missed=""; \
+	for bench in $(BENCHES); do \
 		echo "tt: $$bench"; \
-		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
-	$(PYTHON) doc/results_table.py build/signoff > doc/results_tt.md
-	@cat doc/results_tt.md
+		signoff sim $(CONFIG) $$bench --corner tt || missed="$$missed $$bench"; \
+	done; \
+	$(PYTHON) doc/results_table.py build/signoff > doc/results_tt.md || exit 1; \
+	cat doc/results_tt.md; \
+	if [ -n "$$missed" ]; then echo "tt: missed rows or errors in:$$missed"; exit 1; fi
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -24,7 +24,23 @@ apd_lna is a 2.1 GHz fully differential low-noise amplifier for the receive path
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic. The tt column comes from `make tt` at commit a234a25 (2026-12-23 07:29 UTC, also written to `doc/results_tt.md`), and the worst-corner column from `signoff run signoff/apd_lna.toml` at commit 07e8bf3 (2026-12-23 07:19 UTC), whose circuit is the same. The corners are tt (1.8 V, 27 C), ss at 1.62 V and ff at 1.98 V, each at -40 and 85 C.
+
+| Row | Limit | tt | Worst corner |
+|---|---|---|---|
+| Transducer gain Sdd21 at 2.1 GHz | at least 10 dB | 12.39 dB | 11.26 dB (ss_cold) |
+| Sdd11, 2.0 to 2.2 GHz | at most -8 dB | -13.39 dB | -8.40 dB (ss_hot) |
+| Noise figure at 2.1 GHz | at most 5 dB | 2.32 dB | 3.54 dB (ss_hot) |
+| IIP3, two tones of -25 dBm at 2.05 and 2.15 GHz | at least -7 dBm | +2.75 dBm | -4.44 dBm (ss_cold) |
+| IIP3 gain over the auxiliary tail off (tt only) | at least 6 dB | 7.79 dB | |
+| Common-mode to differential rejection, 30 mismatch samples | at least 25 dB | 48.79 dB (tt only) | |
+| Auxiliary tail VDS at ss_cold, 1.62 V | at least 100 mV | | 132.9 mV (ss_cold) |
+| Supply power (tt only) | at most 12 mW | 8.44 mW | |
+| Rollett K, 0.1 to 10 GHz | above 1 | 11.06 | 5.53 (ff_cold) |
+| Gain of a -30 dBm tone from power-up | at least 10 dB | 12.41 dB | 11.24 dB (ss_cold) |
+| IM3 slope, -35 to -25 dBm (project row) | 2.5 to 3.5 | 1.70 (missed) | 1.27 (ff_hot, missed) |
+
+The IIP3 gain holds at the test level only: the recorded level sweep (`doc/level_sweep.rst`, `make sweep` at commit 07e8bf3) gives 1.9 dB at -45 dBm a tone and 2.1 dB at -20 dBm, and the IM3 slope row is open for that reason.
 
 The rows marked "extracted" in the specification are measured on the schematic until the core is drawn. Every unmet row is listed, with its reason, in `signoff/pending`, which CI prints.
 
