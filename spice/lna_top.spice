@@ -31,7 +31,7 @@ XCTD tdamp vss sky130_fd_pr__cap_mim_m3_1 w=170 l=170
 * IM3 products; tuned to 2.1 GHz it leaves the upper product 50 degrees off.
 XLDP dp vdd inductor_q l=30n q=10 $ large, so Lo sets the tank and Q stays low
 XLDN dn vdd inductor_q l=30n q=10
-XLOP dp outp inductor_q l=12n q=10 $ about 400 ohm with Ld loss, the plan's limit
+XLOP dp outp inductor_q l=12n q=10 $ about 400 ohm a side at 2.1 GHz with the loss of Ld
 XLON dn outn inductor_q l=12n q=10
 XCDP dp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCDN dn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
