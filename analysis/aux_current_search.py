@@ -1,8 +1,6 @@
 """Ideal-current search for the best auxiliary tail current."""
 
 import argparse
-import os
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -11,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from analysis.ngspice_run import run_deck  # noqa: E402
 from measure.twotone import two_tone  # noqa: E402
 
 LIBRARY = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
@@ -46,14 +45,7 @@ def run(job):
     process, temp, aux_reference, folder = job
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck(process, temp, aux_reference))
-
-    # The kit's models need the HSPICE compatibility mode of ngspice.
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, timeout=600, env=environment)
-    if done.returncode != 0:
+    if run_deck(folder, timeout=600) != 0:
         raise RuntimeError(f"ngspice failed in {folder}")
     figures, _ = two_tone(folder / "twotone_tran.dat", folder / "twotone_ac.dat",
                           pin=-25, f1=2.05e9, f2=2.15e9)

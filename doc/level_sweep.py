@@ -1,6 +1,5 @@
 """Two-tone level sweep on the transistors at tt."""
 
-import os
 import re
 import subprocess
 import sys
@@ -12,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from analysis.ngspice_run import run_deck  # noqa: E402
 from measure.twotone import two_tone  # noqa: E402
 
 LIBRARY = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
@@ -34,15 +34,9 @@ def deck(pin):
 def simulate(pin, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck(pin))
-
-    # The kit's models need the HSPICE compatibility mode of ngspice.
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, timeout=900, env=environment)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {done.returncode}, see {folder}/run.log")
+    code = run_deck(folder, timeout=900)
+    if code != 0:
+        raise RuntimeError(f"ngspice exited with {code}, see {folder}/run.log")
     result = {}
     for state in ("on", "off"):
         result[state] = two_tone(folder / f"linearizer_{state}_tran.dat",
