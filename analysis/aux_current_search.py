@@ -38,7 +38,7 @@ def deck(process, temp, aux_reference):
     stand_ins = STAND_INS.format(main_reference=MAIN_REFERENCE, aux_reference=aux_reference)
     return (f"auxiliary current search, {process} {temp} C {aux_reference * 1e6:.0f} uA\n"
             f".lib {LIBRARY} {process}\n.temp {temp}\n.param vdd=1.8 process_index=0\n"
-            f".include {ROOT}/spice/lna_core.spice\n{stand_ins}\n{body}")
+            f".include {ROOT}/spice/lna_core.spice\n.include {ROOT}/spice/gate_bias.spice\n{stand_ins}\n{body}")
 
 
 def run(job):

@@ -23,14 +23,14 @@ Xdut inp inn outp outn vdd vss trim0 trim1 trim2 aux_en lna_top
 Rload outp outn 100
 
 .control
-save vsupply vdd vss xdut.xcore.auxs l.xdut.xlsp.l1#branch l.xdut.xlsn.l1#branch l.xdut.xldp.l1#branch l.xdut.xldn.l1#branch vsup#branch
+save vsupply vdd vss xdut.xcore.auxs l.xdut.xlsp.l1#branch l.xdut.xlsn.l1#branch l.xdut.xld.l1#branch l.xdut.xld.l2#branch vsup#branch
 save @m.xdut.xcgm.xmsu1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcgm.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xdut.xptat.xmsu1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xptat.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * fast ramp, idle figures over the last microsecond
 tran 1n 4u 0 10n uic
 let tail_main = l.xdut.xlsp.l1#branch + l.xdut.xlsn.l1#branch
-let tail_aux = -l.xdut.xldp.l1#branch - l.xdut.xldn.l1#branch - tail_main
+let tail_aux = -l.xdut.xld.l1#branch + l.xdut.xld.l2#branch - tail_main
 let vds_aux = v(xdut.xcore.auxs) - v(vss)
 let power = -v(vsupply)*vsup#branch
 meas tran main_tail avg tail_main from=3u to=4u
@@ -57,12 +57,12 @@ echo "release_fast_pct = $&release_fast_pct"
 * slow ramp, release and tail currents after settling
 alterparam ramp = 1m
 reset
-save vsupply vdd vss l.xdut.xlsp.l1#branch l.xdut.xlsn.l1#branch l.xdut.xldp.l1#branch l.xdut.xldn.l1#branch
+save vsupply vdd vss l.xdut.xlsp.l1#branch l.xdut.xlsn.l1#branch l.xdut.xld.l1#branch l.xdut.xld.l2#branch
 save @m.xdut.xcgm.xmsu1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcgm.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xdut.xptat.xmsu1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xptat.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 1u 1.1m 0 2u uic
 let tail_main = l.xdut.xlsp.l1#branch + l.xdut.xlsn.l1#branch
-let tail_aux = -l.xdut.xldp.l1#branch - l.xdut.xldn.l1#branch - tail_main
+let tail_aux = -l.xdut.xld.l1#branch + l.xdut.xld.l2#branch - tail_main
 let cgm_share = abs(@m.xdut.xcgm.xmsu1.msky130_fd_pr__nfet_01v8[id]/@m.xdut.xcgm.xm4.msky130_fd_pr__pfet_01v8_lvt[id])
 let ptat_share = abs(@m.xdut.xptat.xmsu1.msky130_fd_pr__nfet_01v8[id]/@m.xdut.xptat.xm4.msky130_fd_pr__pfet_01v8_lvt[id])
 meas tran slow_main_tail avg tail_main from=1.05m to=1.1m
@@ -75,5 +75,24 @@ let release_slow_pct = 100*max(slow_cgm_release, slow_ptat_release)
 echo "slow_main_tail_ma = $&slow_main_tail_ma"
 echo "slow_aux_tail_ua = $&slow_aux_tail_ua"
 echo "release_slow_pct = $&release_slow_pct"
+
+* auxiliary tail at both supply ends, same code
+* The trim levels follow vdd, so the code stays the corner's own.
+alterparam ramp = 100n
+alterparam vdd = 1.62
+reset
+save vsupply l.xdut.xlsp.l1#branch l.xdut.xlsn.l1#branch l.xdut.xld.l1#branch l.xdut.xld.l2#branch
+tran 1n 3u 0 10n uic
+let tail_aux = -l.xdut.xld.l1#branch + l.xdut.xld.l2#branch - l.xdut.xlsp.l1#branch - l.xdut.xlsn.l1#branch
+meas tran aux_low_supply avg tail_aux from=2.5u to=3u
+set aux_low = $&aux_low_supply
+alterparam vdd = 1.98
+reset
+save vsupply l.xdut.xlsp.l1#branch l.xdut.xlsn.l1#branch l.xdut.xld.l1#branch l.xdut.xld.l2#branch
+tran 1n 3u 0 10n uic
+let tail_aux = -l.xdut.xld.l1#branch + l.xdut.xld.l2#branch - l.xdut.xlsp.l1#branch - l.xdut.xlsn.l1#branch
+meas tran aux_high_supply avg tail_aux from=2.5u to=3u
+let aux_supply_change_pct = 100*abs(aux_high_supply - $aux_low)/$aux_low
+echo "aux_supply_change_pct = $&aux_supply_change_pct"
 .endc
 .end

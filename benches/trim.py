@@ -33,7 +33,7 @@ def environment(name):
 
 def table_code(process_index):
     text = (ROOT / "spice/trim_table.spice").read_text()
-    key = {0: "trim_code_tt", 1: "trim_code_ss", 2: "trim_code_ff"}[process_index]
+    key = f"trim_code_{process_index}"
     match = re.search(rf"^\.param {key} = (\d+)\s*$", text, re.M)
     if not match:
         fail(f"no {key} in spice/trim_table.spice")

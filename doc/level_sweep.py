@@ -16,7 +16,7 @@ from measure.twotone import two_tone  # noqa: E402
 
 LIBRARY = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 LEVELS = (-45, -40, -35, -30, -25, -20, -15)
-CELLS = ("lna_core", "bias_cgm", "bias_ptat")
+CELLS = ("lna_core", "gate_bias", "bias_cgm", "bias_ptat")
 WORKERS = 3
 
 

@@ -23,6 +23,9 @@ STABILITY_BAND = (0.1e9, 10e9)
 PORT_IMPEDANCE = 50.0
 COMMON_MODE_IMPEDANCE = PORT_IMPEDANCE / 2
 NUMERICAL_ZERO = 1e-15
+OPEN_RESISTANCE = 1e15
+# wrdata keeps eight digits, so an exact open reads within about 1e-8 of 1.
+OPEN_TOLERANCE = 1e-6
 
 
 def read_network(path):
@@ -76,6 +79,28 @@ def common_mode_input_resistance(scc):
     if np.any(reflection == 1):
         raise MeasureError("the common-mode input reflection is exactly 1 (an open port)")
     return (COMMON_MODE_IMPEDANCE * (1 + reflection) / (1 - reflection)).real
+
+
+def common_mode_input_resistance_open(scc):
+    """Real part of the common-mode input impedance with the output common mode open.
+
+    The output's common-mode port sees a reflection of 1, so the input sees
+    S11 + S12 S21 / (1 - S22). A mixer or balun may leave the common mode of
+    the output unloaded, which the 25 ohm figure does not show. An input that
+    is then an exact open (a lossless through, say) has no negative resistance;
+    it is printed as 1e15 ohm, the counterpart of the -300 dB floor.
+    """
+    s22 = scc[:, 1, 1]
+    if np.any(s22 == 1):
+        raise MeasureError("the common-mode output reflection is exactly 1, so an open output is undefined")
+    reflection = scc[:, 0, 0] + scc[:, 0, 1] * scc[:, 1, 0] / (1 - s22)
+    opened = abs(1 - reflection) < OPEN_TOLERANCE
+    if np.any(opened):
+        note(PROGRAM, f"{np.count_nonzero(opened)} points are an exact common-mode open, printed as {OPEN_RESISTANCE:g} ohm")
+    resistance = np.full(len(reflection), OPEN_RESISTANCE)
+    kept = ~opened
+    resistance[kept] = (COMMON_MODE_IMPEDANCE * (1 + reflection[kept]) / (1 - reflection[kept])).real
+    return resistance
 
 
 def rollett_k(s):
@@ -160,6 +185,7 @@ def measure(wide_path, band_path):
     figures["mu_min"] = least(edwards_mu(sdd), frequency, "mu of Sdd")
     figures["cm_mu_min"] = least(edwards_mu(scc), frequency, "mu of Scc")
     figures["cm_rin_min_ohm"] = float(np.min(common_mode_input_resistance(scc)))
+    figures["cm_rin_open_min_ohm"] = float(np.min(common_mode_input_resistance_open(scc)))
 
     # Mode conversion at the centre
     figures["sdc21_db"] = level_db(abs(band_modes["dc"][center, 1, 0]), "Sdc21 at the centre")

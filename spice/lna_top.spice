@@ -1,8 +1,9 @@
 * apd_lna top level
 .subckt lna_top inp inn outp outn vdd vss trim0 trim1 trim2 aux_en
 
-* core and bias cells
-XCORE gatep gaten srcp srcn tail dp dn imain iaux vcas vdd vss lna_core
+* core, gate bias and bias cells
+XCORE gatep gaten srcp srcn tail cp cn dp dn imain iaux vcas vss lna_core
+XGB gatep gaten imain vdd vss gate_bias
 XCGM imain vdd vss bias_cgm
 XPTAT iaux trim0 trim1 trim2 aux_en vdd vss bias_ptat
 
@@ -29,8 +30,7 @@ XCTD tdamp vss sky130_fd_pr__cap_mim_m3_1 w=170 l=170
 * Tune the drain tank near 2.5 GHz, about 37 degrees inductive at 2.1 GHz.
 * The detuning turns the aux pair's drain-driven IM3 so that it cancels both
 * IM3 products; tuned to 2.1 GHz it leaves the upper product 50 degrees off.
-XLDP dp vdd inductor_q l=30n q=10 $ large, so Lo sets the tank and Q stays low
-XLDN dn vdd inductor_q l=30n q=10
+XLD dp dn vdd inductor_ct l=30n k=0.7 q=10 $ large, so Lo sets the tank and Q stays low
 XLOP dp outp inductor_q l=12n q=10 $ about 400 ohm a side at 2.1 GHz with the loss of Ld
 XLON dn outn inductor_q l=12n q=10
 XCDP dp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -1,10 +1,15 @@
 * Trim code table
-* The code is chosen per process at 27 C and 1.8 V by the trim bench, then held
-* over supply and temperature. process_index: 0 typical, 1 slow, 2 fast.
-.param trim_code_tt = 3
-.param trim_code_ss = 6
-.param trim_code_ff = 1
-.param trim_code = {process_index == 1 ? trim_code_ss : (process_index == 2 ? trim_code_ff : trim_code_tt)}
+* The code is chosen per process corner at 27 C and 1.8 V by the trim bench,
+* then held over supply and temperature. A process corner is the MOS corner
+* together with the passive corner, because the DAC's unit current goes as 1/R.
+* process_index: 0 tt, 1 ss with passives high, 2 ff with passives low,
+* 3 ff with passives high, 4 ss with passives low.
+.param trim_code_0 = 3
+.param trim_code_1 = 6
+.param trim_code_2 = 1
+.param trim_code_3 = 4
+.param trim_code_4 = 4
+.param trim_code = {process_index == 1 ? trim_code_1 : (process_index == 2 ? trim_code_2 : (process_index == 3 ? trim_code_3 : (process_index == 4 ? trim_code_4 : trim_code_0)))}
 
 * bit levels for the static trim pins
 .param trim_bit0 = {floor(trim_code/1) - 2*floor(trim_code/2)}

@@ -113,6 +113,7 @@ def test_resistive_network_by_hand(write_table, tmp_path, capsys):
     assert figures["mu_min"] == pytest.approx(3.0, abs=1e-5)
     assert figures["cm_mu_min"] == pytest.approx(1.0, abs=1e-5)
     assert figures["cm_rin_min_ohm"] == pytest.approx(50.0, abs=1e-4)
+    assert figures["cm_rin_open_min_ohm"] == sparam.OPEN_RESISTANCE
 
 
 def test_pairing_and_conversion_terms():
@@ -254,7 +255,7 @@ def test_module_entry_point(write_table, tmp_path):
     )
     assert run.returncode == 0, run.stderr
     names = [line.split(" = ")[0] for line in run.stdout.strip().splitlines()]
-    assert names == ["s21_db", "s11_db", "k_min", "delta_max", "mu_min", "cm_mu_min", "cm_rin_min_ohm", "sdc21_db"]
+    assert names == ["s21_db", "s11_db", "k_min", "delta_max", "mu_min", "cm_mu_min", "cm_rin_min_ohm", "cm_rin_open_min_ohm", "sdc21_db"]
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -266,3 +267,21 @@ def test_common_mode_input_resistance_picks_least(order):
     resistance = sparam.common_mode_input_resistance(scc)
     assert resistance == pytest.approx(impedances.real)
     assert float(np.min(resistance)) == pytest.approx(-10.0)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_open_output_resistance_of_a_tee(order):
+    print("sparam: common-mode input resistance with the output open, resistive tee")
+    # A tee of series 10 ohm, shunt r to ground, series 40 ohm: with the output
+    # open the input sees 10 + r, with the output at 25 ohm 10 + r || 65.
+    shunts = np.array([-30.0, 20.0])[list(order)]
+    scc = np.empty((2, 2, 2), dtype=complex)
+    for point, shunt in enumerate(shunts):
+        z = np.array([[10 + shunt, shunt], [shunt, 40 + shunt]])
+        identity = np.eye(2)
+        scc[point] = (z - 25 * identity) @ np.linalg.inv(z + 25 * identity)
+    open_resistance = sparam.common_mode_input_resistance_open(scc)
+    assert open_resistance == pytest.approx(10 + shunts)
+    loaded = sparam.common_mode_input_resistance(scc)
+    assert loaded == pytest.approx(10 + shunts * 65 / (shunts + 65))
+    assert float(np.min(open_resistance)) == pytest.approx(-20.0)
