@@ -31,7 +31,6 @@ Iaux vdd iaux {aux_reference}
 
 def deck(process, temp, aux_reference):
     body = (ROOT / "benches/twotone.sp").read_text().split("\n", 1)[1]
-    body = body.split("* lower level for the IM3 slope")[0] + ".endc\n.end\n"
     body = body.replace(".control\n", ".control\nset num_threads=1\n", 1)
     for part in ("lna_top", "lumped", "trim_table"):
         body = body.replace(f".include spice/{part}.spice", f".include {ROOT}/spice/{part}.spice")

@@ -57,8 +57,8 @@ TONE_DBM = -25.0
 INPUT_Q = (1.5, 2.0)
 CHECK_TONE_DBM = -50.0
 
-# I_aux = I_unit (8 + code) with the typical code near 3.5, so half a step is 1/23 of the current.
-DAC_HALF_STEP = 0.5 / 11.5
+# I_aux = I_unit code with the typical code at 3, so half a step is 1/6 of the current.
+DAC_HALF_STEP = 0.5 / 3
 
 
 def log(message):
@@ -126,9 +126,12 @@ def simulate(name, circuit, analyses, saves, folder):
     path = folder / f"{name}.sp"
     path.write_text("\n".join(deck) + "\n")
 
-    # run ngspice and keep its log
+    # run ngspice in the kit's compatibility mode and keep its log
     started = time.time()
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                            env=environment)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
 
     # refuse a run that reports trouble

@@ -3,8 +3,9 @@ Common-mode to differential rejection at 2.1 GHz
 .include spice/lumped.spice
 .include spice/trim_table.spice
 
-* drive sign of the n side: -1 differential, +1 common mode
-.param nsign = -1
+* drive of each side: 1 V differential, then 1 V common mode
+.param pdrive = 0.5
+.param ndrive = -0.5
 
 * supply through bond wires
 Vsup vsupply 0 {vdd}
@@ -18,8 +19,8 @@ Vtrim2 trim2 0 {trim2_level}
 Vauxen aux_en 0 {vdd}
 
 * 100 ohm differential source
-Vp ep 0 dc 0 ac 0.5
-Vn en 0 dc 0 ac {0.5*nsign}
+Vp ep 0 dc 0 ac {pdrive}
+Vn en 0 dc 0 ac {ndrive}
 Rsp ep inp 50
 Rsn en inn 50
 
@@ -32,7 +33,8 @@ ac lin 1 2.1e9 2.1e9
 let gdiff = mag(v(outp) - v(outn))
 
 * common-mode drive
-alterparam nsign = 1
+alterparam pdrive = 1
+alterparam ndrive = 1
 reset
 ac lin 1 2.1e9 2.1e9
 let gcm = mag(v(outp) - v(outn))

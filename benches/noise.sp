@@ -15,13 +15,14 @@ Vtrim2 trim2 0 {trim2_level}
 Vauxen aux_en 0 {vdd}
 
 * 100 ohm differential source
-* Hold the source resistors at 290 K at every corner, because the noise figure
-* is defined against a 290 K source.
+* Keep the source resistors noiseless. Their 290 K noise is added in the
+* measurement, because an instance temp= on a resistor is an offset from the
+* corner temperature in this ngspice.
 Vemf emf 0 dc 0 ac 1
 Esplitp ep 0 emf 0 0.5
 Esplitn en 0 emf 0 -0.5
-Rsp ep inp 50 temp=16.85
-Rsn en inn 50 temp=16.85
+Rsp ep inp 50 noisy=0
+Rsn en inn 50 noisy=0
 
 Xdut inp inn outp outn vdd vss trim0 trim1 trim2 aux_en lna_top
 

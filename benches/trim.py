@@ -41,14 +41,9 @@ def table_code(process_index):
 
 
 def twotone_body():
-    # Keep the test-level run of the two-tone deck and drop its IM3-slope run.
-    text = (ROOT / "benches/twotone.sp").read_text()
-    marker = "* lower level for the IM3 slope"
-    if marker not in text:
-        fail("benches/twotone.sp has lost its slope marker")
-    head, _, tail = text.partition(marker)
-    body = head + ".endc\n.end\n"
-    return body.split("\n", 1)[1]
+    # Run the two-tone deck whole. Its -35 dBm slope run costs one more
+    # transient, and cutting it out would tie this script to the deck's layout.
+    return (ROOT / "benches/twotone.sp").read_text().split("\n", 1)[1]
 
 
 def write_deck(folder, header, netlist, code, temp):

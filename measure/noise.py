@@ -10,12 +10,13 @@ T0 = 290.0
 
 
 def noise_figure(noise_path, ac_path, frequency, rs=100.0):
-    """Noise figure in dB from the output noise density and the gain vout/EMF.
+    """Noise figure in dB from the circuit's own output noise and the gain vout/EMF.
 
-    NF = onoise^2 / (4 k T0 rs |gain|^2), which is exact only when the deck
-    holds its source resistors at 290 K (whatever the corner temperature)
-    and its load is noiseless (noisy=0). A warmer or colder source, or a
-    noisy load, biases the result.
+    The deck's source and load resistors are noiseless (noisy=0), so onoise
+    holds the circuit's noise alone. The source's noise at 290 K is added here,
+    because ngspice can hold no resistor at 290 K across corner temperatures:
+
+        F = 1 + onoise^2 / (4 k T0 rs |gain|^2)
     """
     noise = read_table(noise_path)
     ac = read_table(ac_path)
@@ -23,17 +24,13 @@ def noise_figure(noise_path, ac_path, frequency, rs=100.0):
     gain = abs(ac.value_at("gain", frequency))
     note(PROGRAM, f"at {frequency / 1e9:.6g} GHz: onoise {density:.6g} V/rtHz, |gain| {gain:.6g}")
 
-    # Check for a noiseless source
+    # Check for a silent circuit
     source_density = 4.0 * BOLTZMANN * T0 * rs * gain**2
     if not source_density > 0:
         raise MeasureError(f"{ac_path}: the gain at {frequency:.9g} Hz is zero")
-    factor = density**2 / source_density
-    if factor < 1.0 - 1e-4:
-        raise MeasureError(
-            f"noise factor {factor:.6g} is below 1, so the output noise lacks the "
-            "source's own noise (source resistors must be noisy, at 290 K)"
-        )
-    return db_power(factor, "the noise factor")
+    if not density > 0:
+        raise MeasureError(f"{noise_path}: the output noise at {frequency:.9g} Hz is zero, so the run made no noise")
+    return db_power(1.0 + density**2 / source_density, "the noise factor")
 
 
 def compute(options):
