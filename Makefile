@@ -3,8 +3,9 @@
 CONFIG := signoff/apd_lna.toml
 BENCHES := sparam noise twotone linearizer cmrr powerup function trim
 PYTHON := python3
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all tt test signoff sweep pending clean
+.PHONY: all tt test signoff sweep pending clean layout
 
 all: test tt
 
@@ -29,6 +30,10 @@ signoff:
 # recorded two-tone level sweep on the transistors at tt
 sweep:
 	$(PYTHON) doc/level_sweep.py
+
+# core layout, drawn by its klayout.db script
+layout:
+	$(KLAYOUT_PYTHON) layout/lna_core.py build/gds/lna_core.gds
 
 pending:
 	@cat signoff/pending

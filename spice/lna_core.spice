@@ -25,13 +25,4 @@ XMMT tail imain vss vss sky130_fd_pr__nfet_01v8 w=352 l=0.5 nf=88 ad=51 as=51.6 
 XMAR iaux iaux vss vss sky130_fd_pr__nfet_01v8 w=192 l=2 nf=24 ad=27.84 as=30.16 pd=199 ps=215.5
 XMAT auxs iaux vss vss sky130_fd_pr__nfet_01v8 w=768 l=2 nf=96 ad=111.4 as=113.7 pd=795.8 ps=812.4
 
-* wire-load estimates until the core is drawn
-CWCP cp vss 20f
-CWCN cn vss 20f
-CWDP dp vss 30f
-CWDN dn vss 30f
-CWGP gp vss 15f
-CWGN gn vss 15f
-CWAS auxs vss 10f
-CWTL tail vss 30f
 .ends lna_core
