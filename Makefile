@@ -5,7 +5,7 @@ BENCHES := sparam noise twotone linearizer cmrr powerup function trim
 PYTHON := python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all tt test signoff sweep pending clean layout
+.PHONY: all tt test signoff sweep pending clean layout layout-png
 
 all: test tt
 
@@ -34,6 +34,10 @@ sweep:
 # core layout, drawn by its klayout.db script
 layout:
 	$(KLAYOUT_PYTHON) layout/lna_core.py build/gds/lna_core.gds
+
+# picture of the core layout for the documents
+layout-png: layout
+	$(KLAYOUT_PYTHON) doc/layout_png.py build/gds/lna_core.gds doc/layout.png
 
 pending:
 	@cat signoff/pending
