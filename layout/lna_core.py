@@ -25,7 +25,9 @@ CELL = "lna_core"
 
 # Gate resistance. Each finger is contacted at both ends, so a 5 um finger of
 # L = 0.15 um has about 48 ohm/sq * 5 / 0.15 / 12 = 130 ohm, and M1's twelve
-# fingers give about 11 ohm a side. Extraction is C only and leaves this out.
+# fingers give about 11 ohm a side. The bars carry two poly contacts a unit at
+# each end, which adds about 150 / 24 = 6 ohm. Extraction is C only and leaves
+# both out.
 
 # layers
 DIFF = (65, 20)
@@ -57,7 +59,8 @@ VIA2_SIZE = 0.20
 STRAP = 0.26          # met1 over a strip
 GAP = 0.27            # diffusion break between islands
 BAR_GAP = 0.25        # diffusion edge to gate bar
-BAR = 0.35            # gate bar height
+BAR = 0.62            # gate bar height, two rows of poly contacts
+PAD = 0.295           # half height of the li1 and met1 gate pads
 TRACK = 0.42          # met2 gate track
 TRACK_PITCH = 0.72
 TRUNK = 0.50          # met3 trunk
@@ -103,7 +106,7 @@ class Canvas:
 def contact_row(count_span, pitch, size, margin):
     # centres of as many cuts as fit in a span, centred in it
     count = max(1, int(math.floor((count_span - 2 * margin - size) / pitch + 1e-9)) + 1)
-    first = (count_span - (count - 1) * pitch) / 2
+    first = snap((count_span - (count - 1) * pitch) / 2)
     return [first + i * pitch for i in range(count)]
 
 
@@ -191,16 +194,18 @@ def draw_row(canvas, units, x_left, y0, finger, length, lvt):
             canvas.box(POLY, left, low, right, high)
             licon_x = [left + c for c in contact_row(width, LICON_PITCH, CONTACT, 0.08)]
             for xc in licon_x:
-                canvas.square(LICON, xc, yc, CONTACT)
-            canvas.box(LI1, licon_x[0] - 0.165, yc - 0.115, licon_x[-1] + 0.165, yc + 0.115)
+                for dy in (-LICON_PITCH / 2, LICON_PITCH / 2):
+                    canvas.square(LICON, xc, yc + dy, CONTACT)
+            canvas.box(LI1, licon_x[0] - 0.165, yc - PAD, licon_x[-1] + 0.165, yc + PAD)
             mcon_x = [left + c for c in contact_row(width, MCON_PITCH, CONTACT, 0.21)]
             for xc in mcon_x:
-                canvas.square(MCON, xc, yc, CONTACT)
-            canvas.box(MET1, mcon_x[0] - 0.145, yc - 0.115, mcon_x[-1] + 0.145, yc + 0.115)
+                for dy in (-MCON_PITCH / 2, MCON_PITCH / 2):
+                    canvas.square(MCON, xc, yc + dy, CONTACT)
+            canvas.box(MET1, mcon_x[0] - 0.145, yc - PAD, mcon_x[-1] + 0.145, yc + PAD)
 
     # poly contact implant
     for yc in row.pad_y.values():
-        canvas.box(NPC, x_left, yc - 0.185, x, yc + 0.185)
+        canvas.box(NPC, x_left, yc - LICON_PITCH / 2 - 0.185, x, yc + LICON_PITCH / 2 + 0.185)
     return row
 
 
@@ -307,19 +312,19 @@ def build(path):
             track_y.setdefault(("bottom", net), snap(y))
             y += TRACK_PITCH
         if low_tracks:
-            y0 = snap(y - TRACK_PITCH + 0.21 + 0.3 + 0.54)
+            y0 = snap(y - TRACK_PITCH + 0.21 + 0.3 + BAR_GAP + BAR / 2 + PAD)
         else:
             y0 = snap(rail_top + 1.2)
         width = row_width(units, dev["length"])
         row = draw_row(canvas, units, -width / 2, y0, dev["finger"], dev["length"], dev["lvt"])
-        y = row.pad_y["top"] + 0.115 + 0.3 + 0.21
+        y = row.pad_y["top"] + PAD + 0.3 + 0.21
         for net in high_tracks:
             track_y[("top", net)] = snap(y)
             y += TRACK_PITCH
         if high_tracks:
             rail_next = snap(y - TRACK_PITCH + 0.45 + RAIL / 2)
         else:
-            rail_next = snap(row.pad_y["top"] + 0.115 + 0.6 + RAIL / 2)
+            rail_next = snap(row.pad_y["top"] + PAD + 0.6 + RAIL / 2)
         rails.append(rail_next)
         rail_top = snap(rail_next + RAIL / 2)
 
@@ -357,12 +362,12 @@ def build(path):
         for xc, net, dummy in row.strips:
             if dummy or (to_rails and net == "vss"):
                 low = rail_below - 0.1
-                high = rail_next - RAIL / 2 + 0.1 if to_rails else row.pad_y["top"] + 0.115
+                high = rail_next - RAIL / 2 + 0.1 if to_rails else row.pad_y["top"] + PAD
                 canvas.box(MET1, xc - STRAP / 2, low, xc + STRAP / 2, high)
         for left, right, gate, dummy in row.pads:
             if dummy:
                 for yc in row.pad_y.values():
-                    canvas.box(MET1, left - 0.13, yc - 0.115, right + 0.13, yc + 0.115)
+                    canvas.box(MET1, left - 0.13, yc - PAD, right + 0.13, yc + PAD)
 
         row.bus_y = bus_y
         row.track_y = track_y
