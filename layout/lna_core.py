@@ -103,10 +103,10 @@ class Canvas:
         self.shapes(layer).insert(db.Text(text, db.Trans(dbu(x), dbu(y))))
 
 
-def contact_row(count_span, pitch, size, margin):
+def contact_row(span, pitch, size, margin):
     # centres of as many cuts as fit in a span, centred in it
-    count = max(1, int(math.floor((count_span - 2 * margin - size) / pitch + 1e-9)) + 1)
-    first = snap((count_span - (count - 1) * pitch) / 2)
+    count = max(1, int(math.floor((span - 2 * margin - size) / pitch + 1e-9)) + 1)
+    first = snap((span - (count - 1) * pitch) / 2)
     return [first + i * pitch for i in range(count)]
 
 
@@ -252,7 +252,8 @@ def pair_units(left, right, gates, drains, sources):
 def mirror_rows(reference, output, gate, reference_drain, output_drain):
     ref = device(reference)
     out = device(output)
-    assert ref["finger"] == out["finger"] and ref["length"] == out["length"]
+    assert ref["finger"] == out["finger"] and ref["length"] == out["length"], \
+        f"{reference} and {output} must have the same finger width and length to interleave"
     common = math.gcd(ref["units"], out["units"])
     unit_width = 2 * (ref["length"] + STRIP)
     choices = [n for n in range(1, common + 1) if common % n == 0]
@@ -277,7 +278,6 @@ def build(path):
     m3 = device("M3P")
     aux_rows, aux_units, aux = mirror_rows("MAR", "MAT", "iaux", "iaux", "auxs")
     main_rows, main_units, main = mirror_rows("MMR", "MMT", "imain", "imain", "tail")
-    assert main_rows == 1
 
     m1_units = pair_units("M1P", "M1N", ("gp", "gn"), ("cp", "cn"), ("srcp", "srcn"))
     m2_units = pair_units("M2P", "M2N", ("cp", "cn"), ("dp", "dn"), ("auxs", "auxs"))
@@ -292,7 +292,8 @@ def build(path):
     plan.append((m2_units, m2, ["dp", "auxs", "dn"], ["cp", "cn"], ["cp", "cn"], False))
     plan.append((m3_units, m3, ["cp/cn", "dp/dn"], ["vcas"], ["vcas"], False))
     plan.append((m1_units, m1, ["srcp", "cp", "cn", "srcn"], ["gp", "gn"], ["gp", "gn"], False))
-    plan.append((main_units, main, ["imain", "tail"], [], ["imain"], True))
+    for _ in range(main_rows):
+        plan.append((main_units, main, ["imain", "tail"], [], ["imain"], True))
 
     half = max(row_width(p[0], p[1]["length"]) for p in plan) / 2
     ring_x = snap(half + 1.5)
@@ -384,13 +385,17 @@ def build(path):
 
     # trunks in met3
     aux_list = rows[:aux_rows]
-    m2_row, m3_row, m1_row, main_row = rows[aux_rows:]
+    m2_row, m3_row, m1_row = rows[aux_rows:aux_rows + 3]
+    main_list = rows[aux_rows + 3:]
     trunks = []
     trunks.append(("auxs", 0.0, [(r, "bus", "auxs") for r in aux_list] + [(m2_row, "bus", "auxs")]))
     trunks.append(("iaux", 1.5, [(r, "bus", "iaux") for r in aux_list]
                    + [(r, "top", "iaux") for r in aux_list]))
     trunks.append(("vcas", 0.0, [(m3_row, "bottom", "vcas"), (m3_row, "top", "vcas")]))
-    trunks.append(("imain", 0.0, [(main_row, "bus", "imain"), (main_row, "top", "imain")]))
+    trunks.append(("imain", 0.0, [(r, "bus", "imain") for r in main_list]
+                   + [(r, "top", "imain") for r in main_list]))
+    if len(main_list) > 1:
+        trunks.append(("tail", 1.5, [(r, "bus", "tail") for r in main_list]))
     for sign, side in ((-1, "p"), (1, "n")):
         trunks.append(("d" + side, sign * 2.5, [(m2_row, "bus", "d" + side), (m3_row, "bus", "d" + side)]))
         trunks.append(("c" + side, sign * 4.0, [(m2_row, "bottom", "c" + side), (m2_row, "top", "c" + side),
@@ -416,25 +421,25 @@ def build(path):
         canvas.square(VIA1, xc, yc, VIA1_SIZE)
 
     # port labels
-    def label(net, row, where, name, side=0):
-        yc = row.bus_y[name] if where == "bus" else row.track_y[(where, name)]
+    def label(net, row, where, side=0):
+        yc = row.bus_y[net] if where == "bus" else row.track_y[(where, net)]
         xs = met2[(net, yc)]["x"]
         xc = min(xs) if side < 0 else max(xs) if side > 0 else sorted(xs)[len(xs) // 2]
         canvas.label(MET2_LABEL, net, xc, yc)
 
-    label("gp", m1_row, "top", "gp", -1)
-    label("gn", m1_row, "top", "gn", 1)
-    label("srcp", m1_row, "bus", "srcp", -1)
-    label("srcn", m1_row, "bus", "srcn", 1)
-    label("cp", m1_row, "bus", "cp", -1)
-    label("cn", m1_row, "bus", "cn", 1)
-    label("dp", m3_row, "bus", "dp", -1)
-    label("dn", m3_row, "bus", "dn", 1)
-    label("vcas", m3_row, "top", "vcas")
-    label("auxs", m2_row, "bus", "auxs")
-    label("tail", main_row, "bus", "tail")
-    label("imain", main_row, "bus", "imain")
-    label("iaux", aux_list[-1], "bus", "iaux")
+    label("gp", m1_row, "top", -1)
+    label("gn", m1_row, "top", 1)
+    label("srcp", m1_row, "bus", -1)
+    label("srcn", m1_row, "bus", 1)
+    label("cp", m1_row, "bus", -1)
+    label("cn", m1_row, "bus", 1)
+    label("dp", m3_row, "bus", -1)
+    label("dn", m3_row, "bus", 1)
+    label("vcas", m3_row, "top")
+    label("auxs", m2_row, "bus")
+    label("tail", main_list[-1], "bus")
+    label("imain", main_list[0], "bus")
+    label("iaux", aux_list[-1], "bus")
     canvas.label(MET1_LABEL, "vss", -ring_x, snap((bottom + top) / 2))
 
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
