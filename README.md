@@ -18,6 +18,7 @@ apd_lna is a 2.1 GHz fully differential low-noise amplifier for the receive path
 | lna_core | spice/lna_core.spice | Main pair M1, cascodes M3, auxiliary pair M2, tail mirrors, gate-bias replica, gate resistors |
 | bias_cgm | spice/bias_cgm.spice | Constant-gm beta multiplier at the main pair's length, with start-up |
 | bias_ptat | spice/bias_ptat.spice | Weak-inversion PTAT cell with start-up and the 3-bit binary DAC |
+| lna_core layout | layout/lna_core.py | klayout.db script of the core, checked by signoff/lna_core.toml |
 | lna_top | spice/lna_top.spice | The three blocks, the MIM and poly parts outside the core, and the lumped inductors |
 | inductor_q, capacitor_q | spice/lumped.spice | Lumped parts with a stated Q at 2.1 GHz |
 | trim table | spice/trim_table.spice | Trim code of each process |
@@ -69,6 +70,35 @@ python3 -m pip install -r requirements.txt && make test
 ```
 
 `make signoff` runs the whole sign-off, and `make sweep` records the two-tone level sweep (`doc/level_sweep.rst` and `doc/level_sweep.png`).
+
+## Layout
+
+![lna_core layout](doc/layout.png)
+
+The core is drawn by `layout/lna_core.py`, a klayout.db script. `make layout` writes `build/gds/lna_core.gds` (GDS files are not committed), and `make layout-png` redraws `doc/layout.png`. The cell is 81.65 by 85.50 um, 6981 um².
+
+From the bottom up, the rows hold the auxiliary tail mirror (four rows, with the XMAR fingers spread evenly among the XMAT fingers), the auxiliary pair M2P/N, the cascodes M3P/N (P left, N right), the main pair M1P/N and the main tail mirror with XMMR in its centre. M1 and M2 are interdigitated, and each row is the mirror image of itself about the vertical centre line with P and N exchanged, so the P and N nets get the same wiring. Every row ends in dummies tied to vss. A substrate tap rail runs between every two rows and joins the ring around the cell, which is vss. The RF fingers are 5 um wide and contacted at both ends, which gives about 17 ohm of gate resistance a side for M1 (the estimate is in the script). Extraction is C only and leaves it out.
+
+The device table at the top of the script follows `spice/lna_core.spice`. When you change a size, change both and rerun `make layout`. Finger counts must be even, and the reference and output of a mirror must keep one finger width and length.
+
+`signoff run signoff/lna_core.toml` checks the drawn core alone at tt, ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C): DRC, LVS, C extraction, its own row and the planted layout fault. The row uses `benches/core_mirror.sp`, which feeds ideal references (100 uA into imain, the typical code's 81 uA into iaux) and holds the main tail at 0.3 V of VDS. The figures below are from that run at commit b263e99.
+
+| Check or row | Limit | Result |
+|---|---|---|
+| DRC (KLayout and Magic) | no violation | no violation |
+| LVS | match | 10 devices and 13 ports match |
+| Auxiliary tail against four times its reference, at 1.62 and 1.98 V | at most 10 % | 9.10 % (ss_cold, 1.62 V) |
+| Planted fault (auxiliary drains crossed) | caught | caught by LVS |
+
+The extracted wiring is 789 fF in all. The capacitance of each signal net, with the coupling to the other nets included, replaces the wire-load estimates that the schematic used to carry:
+
+| Net | Extracted (fF) | Former estimate (fF) |
+|---|---|---|
+| dp, dn | 71.1, 70.5 | 30, 30 |
+| cp, cn | 88.4, 88.4 | 20, 20 |
+| auxs | 147.7 | 10 |
+
+Note that 56 fF of the dp and cp figures is the coupling between the source and drain strips of M3, and that most of auxs is its coupling to iaux in the auxiliary mirror.
 
 ## Tools
 
