@@ -34,6 +34,8 @@ Rgn gate gn 1k
 Xdut gp gn srcp srcn tail cp cn dp dn imain iaux vcas vss lna_core
 
 .control
+* XMAT over XMAR by width
+set copy_ratio = 4
 save vdd tail iaux xdut.auxs viaux#branch vdp#branch vdn#branch vsp#branch vsn#branch
 
 * idle currents over the last microsecond after the ramp
@@ -45,7 +47,7 @@ meas tran aux_avg avg aux_tail from=2u to=3u
 meas tran aux_ref avg viaux#branch from=2u to=3u
 meas tran aux_vds avg v(xdut.auxs) from=2u to=3u
 let aux_ratio = aux_avg/aux_ref
-let aux_copy_error_pct = 100*abs(aux_ratio/4 - 1)
+let aux_copy_error_pct = 100*abs(aux_ratio/$copy_ratio - 1)
 let main_tail_ma = main_avg*1e3
 let aux_tail_ua = aux_avg*1e6
 let aux_tail_vds_mv = aux_vds*1e3
