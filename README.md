@@ -81,7 +81,7 @@ From the bottom up, the rows hold the auxiliary tail mirror (four rows, with the
 
 The device table at the top of the script follows `spice/lna_core.spice`. When you change a size, change both and rerun `make layout`. Finger counts must be even, and the reference and output of a mirror must keep one finger width and length.
 
-`signoff run signoff/lna_core.toml` checks the drawn core alone at tt, ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C): DRC, LVS, C extraction, its own row and the planted layout fault. The row uses `benches/core_mirror.sp`, which feeds ideal references (100 uA into imain, the typical code's 81 uA into iaux) and holds the main tail at 0.3 V of VDS. The figures below are from that run at commit b263e99.
+`signoff run signoff/lna_core.toml` checks the drawn core alone at tt, ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C): DRC, LVS, C extraction, its own row and the planted layout fault. The row uses `benches/core_mirror.sp`, which feeds ideal references (100 uA into imain, the typical code's 81 uA into iaux) and holds the main tail at 0.3 V of VDS. The figures below are from that run at commit 797ad2f.
 
 | Check or row | Limit | Result |
 |---|---|---|
