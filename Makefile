@@ -4,7 +4,7 @@ CONFIG := signoff/apd_lna.toml
 BENCHES := sparam noise twotone linearizer cmrr powerup function trim
 PYTHON := python3
 
-.PHONY: all tt test signoff sweep pending clean
+.PHONY: all tt test signoff sweep pending clean layout layout-png
 
 all: test tt
 
@@ -29,6 +29,14 @@ signoff:
 # recorded two-tone level sweep on the transistors at tt
 sweep:
 	$(PYTHON) doc/level_sweep.py
+
+# core layout, drawn by its klayout.db script
+layout:
+	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds
+
+# picture of the core layout for the documents
+layout-png: layout
+	$(PYTHON) doc/layout_png.py build/gds/lna_core.gds doc/layout.png
 
 pending:
 	@cat signoff/pending
