@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading it against the
 specification and working failing cases through it by hand. A second reading
-of the plan added case S1. Each case below is a fault that the review showed
-with numbers, its severity, what was done about it, and the bench or run that
-now covers it. Figures in the cases are hand estimates, not simulations.
+of the plan added case S1. The first circuit was then reviewed with runs at
+the corners and at held-out crossings (cases D1 to D9), and the revised plan
+with short runs on that circuit (cases E1 to E4). Each case below is a fault
+that the review showed with numbers, its severity, what was done about it,
+and the bench or run that now covers it. Figures in cases R1 to R14 and S1
+are hand estimates; those in D1 to D9 and E1 to E4 are schematic runs.
 
 .. list-table::
    :header-rows: 1
@@ -133,3 +136,106 @@ now covers it. Figures in the cases are hand estimates, not simulations.
        and the noise figure is the total output noise over the source's part
        at 290 K.
      - nf row at every corner, tests/test_noise.py
+   * - D1
+     - Level sweep at tt: the IIP3 gain is 7.8 dB at -25 dBm a tone but
+       1.9 dB at -45 dBm. At small signal the auxiliary IM3 is 1.6 to 1.8
+       times what cancellation needs and shrinks with level until the two
+       match near the test level.
+     - serious
+     - None in this circuit. Three recorded attempts did not give an IM3
+       slope near 3 with the 6 dB gain at -25 dBm. The level sweep now splits
+       each product into its main and auxiliary parts, and the small-signal
+       IIP3 is given beside the -25 dBm figure.
+     - project row im3_slope (listed as unmet), ``make sweep``
+   * - D2
+     - The common-mode two-port has a mu factor of 0.17 at 2.66 GHz, and with
+       the output common mode open its input resistance is -29 ohm at
+       1.26 GHz at tt. The cm_stability row only tried a 25 ohm load.
+     - serious
+     - The two drain inductors are one centre-tapped differential inductor
+       with k = 0.7, so the common mode sees L(1 - k) with the same loss. No
+       tap resistor is needed.
+     - project rows cm_mu and cm_rin_open on the sparam bench, at every
+       corner and crossing
+   * - D3
+     - Away from tt the IIP3 gain at -25 dBm with the 27 C code is 3.0 to
+       4.4 dB, and the main pair alone gives -7.44 dBm at ss_cold.
+     - minor
+     - The iip3 row holds with margin at every corner and crossing, and the
+       steeper temperature law is tried (ptat_law).
+     - iip3 row at every corner and crossing, trim bench at -40 and 85 C
+   * - D4
+     - At ss, -40 C and 1.62 V the auxiliary tail mirror has 131 mV of VDS
+       against 165 mV of VDSAT and copies 3.0 to 1 instead of 4 to 1, so the
+       tail follows the supply.
+     - serious
+     - XMAR and XMAT are 24 times as wide and 4 times as long (192 and 768 um
+       at L = 2 um). The mirror copies within 10 % from 1.62 to 1.98 V.
+     - project row aux_supply on the powerup bench, at every corner and
+       crossing, and the aux_headroom row
+   * - D5
+     - 30 fF more on each drain moves IIP3 from +2.75 to +0.30 dBm at tt.
+     - serious
+     - A mirror-symmetric core layout with short drain wiring. The output
+       section and the trim table are set again on the extracted core.
+     - iip3 and iip3_gain rows on the extracted core
+   * - D6
+     - Fast MOS with high passives loses 6.67 dB of IIP3 at the slow table's
+       code, and reaches -7.59 dBm at -40 C. I_unit goes as 1/R, so a table
+       keyed by the MOS corner alone cannot hold.
+     - serious
+     - The trim table holds a code for each process corner, MOS and
+       passives together (process_index 0 to 4). The failing crossings are
+       the corners of a second configuration.
+     - trim_table rows at the five process corners, every row at the
+       crossings (signoff/crossings.toml)
+   * - D7
+     - An instance temp= on a resistor is an offset in this ngspice, so the
+       noise bench's source sat at 317 K at 27 C and NF read 2.32 dB instead
+       of 2.08 dB.
+     - serious
+     - The source resistors are noiseless and the measurement adds their
+       noise at 290 K.
+     - nf row at every corner, tests/test_noise.py (a 6 dB matched pad at
+       -40 and 85 C within 0.05 dB)
+   * - D8
+     - The CMRR bench drove 0.5 V of common mode against 1 V differential and
+       read 6 dB high.
+     - minor
+     - Both drives are 1 V.
+     - cmrr row, tests/test_cmrr.py (a fixture of known 40 dB)
+   * - D9
+     - The 30 ns two-tone run is not settled. IIP3 rises by 0.26 dB at 200 ns.
+     - minor
+     - None, because the specification sets the 30 ns run. The settled
+       figure is given beside it in the datasheet.
+     - iip3 row (30 ns)
+   * - E1
+     - A tap resistor carries the whole drain current, and at ss with low
+       passives, -40 C and 1.62 V only 10 ohm fits.
+     - serious
+     - No tap resistor. A coupling of 0.7 alone gives a mu factor of 1 or
+       more at every corner and crossing.
+     - cm_mu row
+   * - E2
+     - Fast MOS with high passives at 85 C and 1.62 V gives S11 of -7.49 dB
+       at 2.2 GHz.
+     - serious
+     - That case is the crossing corner ffhi_hot, and the match is centred
+       for it.
+     - s11 row of the crossings configuration
+   * - E3
+     - The auxiliary mirror cannot hold a 200 mV budget at ss with low
+       passives, -40 C and 1.62 V.
+     - serious
+     - No 200 mV budget. The mirror is made wide and long enough to copy
+       within 10 % over the supply with the VDS it has there.
+     - aux_supply and aux_headroom rows at sslo_cold
+   * - E4
+     - A centre-tapped inductor of 30 nH a half with k = 0.7 gives 51 nH a
+       side and turns the drain phase by 13 to 17 degrees.
+     - minor
+     - The part is stated as 30 nH of differential inductance a side,
+       L(1 + k), with its Q in that mode.
+     - sparam bench: Sdd21 at tt is 12.389 dB with the centre-tapped part and
+       with two separate 30 nH inductors

@@ -25,7 +25,14 @@ def dbm(watts):
 
 
 def tone_amplitudes(time, voltage, frequencies, window):
-    """Peak amplitude at each frequency over the last window seconds.
+    """Peak amplitude at each frequency over the last window seconds."""
+    return {frequency: abs(phasor) for frequency, phasor in tone_phasors(time, voltage, frequencies, window).items()}
+
+
+def tone_phasors(time, voltage, frequencies, window):
+    """Complex peak amplitude at each frequency over the last window seconds.
+
+    The phase is referred to the start of the window.
 
     The window is resampled onto a uniform grid by a cubic spline, which
     returns the samples themselves wherever the two grids meet. Linear
@@ -73,7 +80,7 @@ def tone_amplitudes(time, voltage, frequencies, window):
                 f"{frequency:.9g} Hz is not on a bin of the {window * 1e9:.6g} ns window "
                 f"(bins every {1e-6 / window:.6g} MHz)"
             )
-        amplitudes[frequency] = 2.0 * abs(spectrum[bin_index]) / count
+        amplitudes[frequency] = 2.0 * spectrum[bin_index] / count
     return amplitudes
 
 
