@@ -8,17 +8,17 @@ XCGM imain vdd vss bias_cgm
 XPTAT iaux trim0 trim1 trim2 aux_en vdd vss bias_ptat
 
 * input match, Q_in near 2
-XCBP inp lgp capacitor_q c=2.5p q=50
-XCBN inn lgn capacitor_q c=2.5p q=50
-XLGP lgp gatep inductor_q l=14n q=30
-XLGN lgn gaten inductor_q l=14n q=30
+XCBP inp lgp capacitor_q c=3.9p q=50 $ large beside C_in to lower the match Q, yet Rg Cb settles in 0.16 us
+XCBN inn lgn capacitor_q c=3.9p q=50
+XLGP lgp gatep inductor_q l=12.85n q=30 $ resonance at 2.115 GHz, midway between the MIM corners
+XLGN lgn gaten inductor_q l=12.85n q=30
 * Shunt gate to source so a MIM, not Cgs, sets the input Q.
 XCEP gatep srcp sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 XCEN gaten srcn sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * source degeneration
-XLSP srcp tail inductor_q l=1.2n q=10
-XLSN srcn tail inductor_q l=1.2n q=10
+XLSP srcp tail inductor_q l=1.3n q=10 $ lifts Re(Zin) at low gm and high MIM, and more would cost S21 and the IM3 slope
+XLSN srcn tail inductor_q l=1.3n q=10
 
 * tail damping
 * Damp the common mode of the tail, which otherwise lets each M1 run as a
