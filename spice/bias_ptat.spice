@@ -12,7 +12,7 @@ XM2F n2 nb rs vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.
 XM2G n2 nb rs vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM2H n2 nb rs vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * XR1 alone sets I_unit. It carries about 74 mV at 27 C, so I_unit scales as 1/R.
-XR1 rs vss vss sky130_fd_pr__res_high_po w=1 l=40.5 $ 13.5 kohm for I_unit = 5.4 uA
+XR1 rs vss vss sky130_fd_pr__res_high_po w=1 l=23 $ about 7.9 kohm for I_unit = 9.7 uA
 
 * Hold both drains with lvt cascodes gated from nb
 XM5 nb nb n1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ its lower VGS leaves XM1 about 0.12 V of VDS, over 4 kT/q
@@ -40,7 +40,7 @@ XM4 pg pg s4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps
 
 * Add 1 unit under trim0
 XMST0 s0 t0b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ five times XMS4, so the units see XM4's drop
-XMUT0 iaux pg s0 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ five times XM4, 27 uA a unit
+XMUT0 iaux pg s0 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ five times XM4, 49 uA a unit
 
 * Add 2 units under trim1
 XMST1A s1 t1b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58

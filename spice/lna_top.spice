@@ -30,7 +30,7 @@ XCTD tdamp vss sky130_fd_pr__cap_mim_m3_1 w=170 l=170
 * Tune the drain tank near 2.5 GHz, about 37 degrees inductive at 2.1 GHz.
 * The detuning turns the aux pair's drain-driven IM3 so that it cancels both
 * IM3 products; tuned to 2.1 GHz it leaves the upper product 50 degrees off.
-XLD dp dn vdd inductor_ct l=30n k=0.7 q=10 $ large, so Lo sets the tank and Q stays low
+XLD dp dn vdd inductor_ct l=30n k=0.9 q=10 $ large, so Lo sets the tank and Q stays low
 XLOP dp outp inductor_q l=12n q=10 $ about 400 ohm a side at 2.1 GHz with the loss of Ld
 XLON dn outn inductor_q l=12n q=10
 XCDP dp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
