@@ -4,11 +4,11 @@
 * together with the passive corner, because the DAC's unit current goes as 1/R.
 * process_index: 0 tt, 1 ss with passives high, 2 ff with passives low,
 * 3 ff with passives high, 4 ss with passives low.
-.param trim_code_0 = 4
+.param trim_code_0 = 3
 .param trim_code_1 = 3
 .param trim_code_2 = 1
 .param trim_code_3 = 2
-.param trim_code_4 = 2
+.param trim_code_4 = 1
 .param trim_code = {process_index == 1 ? trim_code_1 : (process_index == 2 ? trim_code_2 : (process_index == 3 ? trim_code_3 : (process_index == 4 ? trim_code_4 : trim_code_0)))}
 
 * bit levels for the static trim pins
