@@ -129,6 +129,129 @@ tail keeps 133 mV at 375 uA (``signoff run`` at commit 07e8bf3). IIP3 gain at
 tt is 7.8 dB with the lvt cascodes, against 8.2 dB with nfet_01v8 cascodes
 (``signoff sim`` of the linearizer bench on the same circuit otherwise).
 
+Wide auxiliary mirror lowered the IIP3 gain
+-------------------------------------------
+
+The auxiliary tail mirror was made 192 to 768 um wide and 2 um long, so that
+its tail copies within 10 % from 1.62 to 1.98 V. The IIP3 gain at tt then fell
+from 8.5 to 4.6 dB (IIP3 -0.56 dBm at code 3), and the trim search at tt peaked
+at code 7, still rising. With an ideal reference current the best IIP3 at tt
+was +0.76 dBm near 180 uA, and the upper product was always the worse one.
+
+The mirror's drain puts several hundred femtofarads on the auxiliary source
+node, which shorts the pair's common source at the second harmonic, so the
+pair gives less IM3 for each microampere. On copies in which an ideal current
+source fed that node, 10 fF left the lower product the worse one and 120 fF
+or more the upper one, and the best current rose to about 2.4 times that of
+the former 8 to 32 mirror. Such ideal sources are diagnostics only. A smaller
+mirror is not an option, because 8 to 32 at L = 0.5 um copies only within 12
+to 14 %.
+
+Three changes bring the gain back. Each figure is the linearizer bench at tt
+(``signoff sim signoff/apd_lna.toml linearizer --corner tt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - IIP3 gain (dB)
+   * - Wide mirror, k 0.7, 27 uA a unit, code 3
+     - 4.56
+   * - Coupling of Ld raised to 0.9
+     - 5.23
+   * - Unit current raised to 49 uA (XR1 23 um long), code 4
+     - 6.93
+   * - Cd a 9.5 um square MIM and Lo 12.5 nH, code 3
+     - 7.59
+
+With k = 0.7 and the rest unchanged the gain is 6.3 dB, and 6.9 dB with
+k = 0.8. The coupling of 0.9 is a figure that the drawn spiral must reach.
+The higher auxiliary current costs gain and noise at tt: S21 falls from 12.35
+to 11.38 dB, NF rises from 2.34 to 2.65 dB and supply power from 8.46 to
+9.06 mW. A series inductor (2 to 9 nH) and MIM from the auxiliary source node
+to vss was also tried on a copy. It moved the two products apart (upper
++10 dBm, lower -3 dBm at 3 nH) and was not kept.
+
+Results at commit 79da18a (schematic, ``signoff sim`` of the twotone bench
+with signoff/apd_lna.toml and signoff/crossings.toml, trim and powerup
+benches as named):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IIP3 (dBm)
+     - Table code
+     - Best code at 27 C
+     - Table loss (dB)
+   * - tt
+     - 2.58
+     - 3
+     - 3
+     - 0
+   * - ss_hot
+     - -3.20
+     - 3
+     - 3
+     - 0
+   * - ss_cold
+     - -5.90
+     - 3
+     -
+     -
+   * - ff_hot
+     - 1.06
+     - 1
+     - 1
+     - 0
+   * - ff_cold
+     - -2.40
+     - 1
+     -
+     -
+   * - ffhi_cold
+     - -4.93
+     - 2
+     - 4
+     - 2.24
+   * - ffhi_hot
+     - -0.56
+     - 2
+     -
+     -
+   * - sslo_cold
+     - -2.06
+     - 1
+     - 4
+     - 0.22
+   * - sslo_cold_hv
+     - -0.16
+     - 1
+     -
+     -
+
+The auxiliary tail keeps 129.3 mV of VDS at ss_cold and 141.8 mV at
+sslo_cold, and changes by 8.4 and 7.9 % from 1.62 to 1.98 V there.
+
+Trim code of ff with passives high
+----------------------------------
+
+At ff with passives high the trim search puts the best code at 4 (IIP3
+0.50 dBm at 27 C and 1.8 V), with 2.24 dB lost at code 2 and 0.61 dB at
+code 3. Codes 3 and 4 take S21 at ffhi_hot (85 C, 1.62 V) to 9.50 and
+8.93 dB, under the 10 dB of the specification, because the auxiliary pair
+takes a share of the signal current that grows with its tail. The table
+keeps code 2 (S21 10.15 dB) and the trim_table row at ffhi_cold is missed.
+The conflict ends if the input match raises S21 at ffhi_hot by about 0.5 dB.
+
+Parallel runs of one bench collide
+----------------------------------
+
+``signoff sim`` refuses a second run of the same configuration and bench while
+one is running ("another run is using build/signoff/..."), and the figures of
+the refused run are simply missing. Give each parallel run its own ``--out``
+folder.
+
 Cancellation holds at the test level only
 -----------------------------------------
 
@@ -185,10 +308,102 @@ the main mirror, give these best currents at -25 dBm a tone
      - 60
      - 70
 
-At tt the best current at -40 and 85 C is 0.71 and 1.7 times its 27 C value.
-The PTAT cell gives 0.85 and 1.13, so its law is not within the 15 % that the
-design review asks for, and a steeper law has not been tried yet. With the
-table's code the trim bench reads IIP3
-of 0.89 and 2.73 dBm at -40 and 85 C at tt, -1.85 and 0.64 dBm at ss and
--2.50 and 1.46 dBm at ff (``signoff run`` at commit 07e8bf3), so the iip3 row
-holds at every corner, the worst being -4.44 dBm at ss_cold.
+At tt the best current at -40 and 85 C was 0.71 and 1.7 times its 27 C value.
+The PTAT cell gives 0.85 and 1.13.
+
+With the wide auxiliary mirror and the retuned output section (commit
+79da18a) the best reference currents are different. They were found with
+ideal reference currents on copies at the corner's own supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Best reference current (uA)
+     - IIP3 there (dBm)
+   * - tt, -40 C, 1.8 V
+     - 130 (100 to 160 tried)
+     - 0.25
+   * - tt, 27 C, 1.8 V
+     - 146 (code 3 of the trim search)
+     - 2.58
+   * - tt, 85 C, 1.8 V
+     - 200 (110 to 300 tried)
+     - 2.03
+   * - ss_cold
+     - 80, flat within 0.3 dB from 60 to 130
+     - -5.74
+   * - ss_hot
+     - 100 or less
+     - -2.95
+   * - ff_cold
+     - 80 or more
+     - -1.71
+   * - ff_hot
+     - 50
+     - 1.45
+
+At tt the best current at -40 and 85 C is now 0.89 and 1.37 times its 27 C
+value. Every kit resistor that ngspice models with a temperature coefficient,
+other than res_xhigh_po, has a positive one (res_high_po body +0.51e-3 /K and
+its head none, res_generic_po +0.89e-3 /K, diffusion and well resistors +1.3e-3
+to +1.5e-3 /K), so a mix of resistors can only flatten the law. The three
+attempts at a steeper law change the cell instead. Each keeps the table codes
+and the unit current at tt and 27 C within 4 %, and is judged by IIP3 with the
+27 C code (``signoff sim`` on a copy of the twotone deck without its -35 dBm
+run, the tt rows at 1.8 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Law at tt, -40 and 85 C
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - tt, -40 C
+     - tt, 85 C
+   * - Present cell
+     - 0.85, 1.13
+     - -5.90
+     - -3.20
+     - -2.40
+     - 1.06
+     - 0.21
+     - 1.92
+   * - 1. XM1 and XM2 1 um wide (strong inversion), XR1 52 um
+     - 0.77, 1.17
+     - -5.84
+     - -3.23
+     - -2.44
+     - 0.51
+     - 0.14
+     - 1.97
+   * - 2. XM1 and XM2 2 um wide, XR1 38 um
+     - 0.81, 1.13
+     - -5.87
+     - -3.20
+     - -2.31
+     - 0.66
+     - 0.20
+     - 1.96
+   * - 3. A 700 um res_high_po from nb to vss, XR1 19 um
+     - 0.76, 1.19
+     - -5.81
+     - -3.27
+     - -2.66
+     - -2.75
+     - 0.06
+     - -2.34
+
+None was kept. The worst corner, ss_cold, moves by 0.09 dB at most, because
+its IIP3 hardly depends on the auxiliary current, and every attempt loses
+0.4 to 3.8 dB at ff_hot. A strong-inversion cell (attempts 1 and 2) makes the
+unit current go nearly as 1/R^2, so the passive corner moves it more. The
+resistor of attempt 3 subtracts a current that falls with temperature, but it
+gives the cell a second stable state: after a 1 ms ramp it settles at 125 uA
+of auxiliary tail instead of 584 uA at 27 C. The trim bench reads IIP3 of 0.21
+and 1.92 dBm at -40 and 85 C at tt, -4.30 and -1.76 dBm at ss and -2.17 and
+1.25 dBm at ff with the table's codes (commit 79da18a), and the iip3 row holds
+at every corner, the worst being -5.90 dBm at ss_cold.
