@@ -34,10 +34,10 @@ XCTD tdamp vss sky130_fd_pr__cap_mim_m3_1 w=170 l=170
 * The wide auxiliary mirror needs that lower even-order drain impedance to
 * cancel the upper product (k = 0.7 gives 6.3 dB of IIP3 gain at tt, not 7.6).
 XLD dp dn vdd inductor_ct l=30n k=0.9 q=10 $ large, so Lo sets the tank and Q stays low
-XLOP dp outp inductor_q l=12.5n q=10 $ about 400 ohm a side at 2.1 GHz with the loss of Ld
-XLON dn outn inductor_q l=12.5n q=10
-XCDP dp vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
-XCDN dn vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+XLOP dp outp inductor_q l=11.5n q=10 $ about 400 ohm a side at 2.1 GHz with the loss of Ld
+XLON dn outn inductor_q l=11.5n q=10
+XCDP dp vss sky130_fd_pr__cap_mim_m3_1 w=10.25 l=10.25
+XCDN dn vss sky130_fd_pr__cap_mim_m3_1 w=10.25 l=10.25
 
 * cascode-gate filter
 * Keep XCCAS near 0.8 pF. A stiffer vcas lets the common-mode drain resonance

@@ -9,7 +9,7 @@
 * auxiliary tail under 100 mV of VDS at -40 C and 1.62 V. ff with passives
 * high keeps code 2, 2.2 dB under its best code 4, because codes 3 and 4 take
 * S21 at 85 C and 1.62 V under 10 dB (9.5 and 8.9 dB).
-.param trim_code_0 = 3
+.param trim_code_0 = 4
 .param trim_code_1 = 3
 .param trim_code_2 = 1
 .param trim_code_3 = 2
