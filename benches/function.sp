@@ -19,7 +19,7 @@ Vtrim2 trim2 0 pwl(0 0 100n {trim2_level})
 Vauxen aux_en 0 pwl(0 0 100n {vdd})
 
 * source: common-mode kick at 1.0 us, tone from 1.2 us
-* The gate bias settles with Rg and Cb in about 0.1 us, so the kick and the
+* The gate bias settles with Rg and Cb in about 0.16 us, so the kick and the
 * tone come after five of its time constants.
 Vkick kick 0 pwl(0 0 1.0u 0 1.0001u 50m 1.002u 50m 1.0021u 0)
 Vp ep kick sin(0 {amp/2} 2.1e9 1.2u)

@@ -407,3 +407,143 @@ of auxiliary tail instead of 584 uA at 27 C. The trim bench reads IIP3 of 0.21
 and 1.92 dBm at -40 and 85 C at tt, -4.30 and -1.76 dBm at ss and -2.17 and
 1.25 dBm at ff with the table's codes (commit 79da18a), and the iip3 row holds
 at every corner, the worst being -5.90 dBm at ss_cold.
+
+Centre-tapped drain inductor wound the wrong way
+------------------------------------------------
+
+The first netlist of the centre-tapped inductor (``inductor_ct``) ran both
+halves from the outer terminal to the tap with a positive coupling. A
+differential current then flows through one half against its winding, so
+the differential mode saw L(1 - k) and S21 at tt fell from 12.39 to 1.12 dB.
+The halves are now wound in series, from one outer terminal through the tap
+to the other, so a differential current aids in both. With k = 0.7 the
+differential S-parameters at tt are then the same as with two 30 nH
+inductors (Sdd21 12.389 dB), and the common mode sees L(1 - k) with the same
+series loss. That loss alone takes the mu factor of the common-mode two-port
+from 0.17 to 1.005 and the open-output common-mode input resistance from
+-29 to +6 ohm at tt, with no tap resistor (``signoff sim`` of the sparam
+bench at tt before commit b71ccf9).
+
+Auxiliary mirror width did not hold the supply change
+-----------------------------------------------------
+
+Widening XMAR and XMAT 6 to 10 times at L = 0.5 um brought VDSAT down, but the
+auxiliary tail still changed by 12 to 14 % from 1.62 to 1.98 V at ss_cold and
+sslo_cold. Its VDS there is about 110 to 125 mV, and the rest of the change
+is the device's own output conductance, which width does not help. A longer
+and wider mirror does (powerup bench, ``signoff sim`` on copies of commit
+b71ccf9 before the wide mirror went in):
+
+.. list-table::
+   :header-rows: 1
+
+   * - XMAR and XMAT
+     - Change at ss_cold (%)
+     - Change at sslo_cold (%)
+   * - 64 and 256 um, L 0.5 um
+     - 12.4
+     - 13.5
+   * - 128 and 512 um, L 1 um
+     - 10.7
+     - 11.7
+   * - 128 and 512 um, L 2 um
+     - 9.6
+     - 11.0
+   * - 128 and 512 um, L 4 um
+     - 11.6
+     - 13.9
+   * - 192 and 768 um, L 2 um
+     - 8.8
+     - 9.8
+
+The last one is kept. Its capacitance on the auxiliary source node is what
+lowered the IIP3 gain, as the entry above describes.
+
+Noise source held at 290 K by an expression
+-------------------------------------------
+
+A source resistor with ``dtemp={16.85-temper}`` made no noise at all in this
+ngspice, at 27 C as at -40 and 85 C, because ``temper`` is not known when
+the instance line is read. The bench's source resistors are now noiseless
+and the measurement adds their noise at 290 K. A 6 dB matched pad, run at
+-40 and 85 C through the same measurement, gives the noise figure that its
+loss and temperature predict (tests/test_noise.py).
+
+CMRR fixture through the bench's bond wires
+-------------------------------------------
+
+The first fixture for the CMRR bench terminated its inputs on vss, which the
+bench feeds through a 1 nH bond wire. The common-mode drive then saw that
+wire and the fixture read 40.29 dB for a known 40 dB. The fixture now refers
+its inputs and sources to the global ground, and reads 40.00 dB.
+
+IIP3 gain on the extracted core
+-------------------------------
+
+The drawn core carries more wiring capacitance than the schematic's
+estimates: 71 fF on each drain, 88 fF on each cascode node and 148 fF on the
+auxiliary source, against 30, 20 and 10 fF (``signoff run
+signoff/lna_core.toml``, P and N within 1 %). Most of the cascode-node figure
+is coupling to the drain across the cascode's own strips. On the extracted
+core the IIP3 gain at tt fell to 5.99 dB at code 3 and 6.15 dB at code 4,
+under the 6 dB of the specification, while the main pair alone rose from
+-5.0 to -3.9 dBm. Lowering Cd made it worse (4.3 dB with a 7.5 um square),
+and raising it past 10 um turned the products apart (0.7 dB at 11.5 um). A
+lower Lo with a slightly larger Cd brought the cancellation back
+(linearizer bench at tt, extracted, code 4, ``signoff sim`` on copies of
+commit 388da1f):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cd (um square MIM)
+     - Lo (nH)
+     - IIP3 gain (dB)
+   * - 9.5
+     - 12.5
+     - 6.15
+   * - 9.75
+     - 12.25
+     - 6.37
+   * - 10
+     - 12
+     - 6.63
+   * - 10.25
+     - 11.75
+     - 6.91
+   * - 10.25
+     - 11.5
+     - 6.98
+   * - 10.5
+     - 11.25
+     - 6.72
+
+Cd of 10.25 um and Lo of 11.5 nH are kept, with code 4 at tt. The trim
+search on the extracted core then gives the table's codes a loss of 0, 0,
+0.32, 0.95 and 0.88 dB at the five process corners (trim bench at commit
+35b64db), so the conflict between the trim code and S21 at ff with passives
+high no longer misses a row: code 2 is kept there and S21 at ffhi_hot is
+10.33 dB.
+
+Planted circuit fault hidden by the drawn core
+----------------------------------------------
+
+The planted fault that crosses the auxiliary drains was a patch on the core's
+schematic. Once the models configuration simulates the extracted core, the
+schematic is no longer simulated, so the patch would change nothing that a
+row sees. The fault now crosses the drains in the schematic and in the
+layout alike, as a designer who carried the slip through both views would.
+LVS then matches, and only the linearizer row can catch it.
+
+Input match margin
+------------------
+
+Centring the match (Cb 3.9 pF, Lg 12.85 nH, Ls 1.3 nH) brought the worst S11
+from -7.55 to -8.83 dB (ff with passives high, 85 C, 1.62 V, schematic), so
+every corner and crossing meets -8 dB, but not with 1 dB of margin. The cap
+corner moves the resonance by about 5 %, and at ff with high passives the
+real part of the input is only 69 ohm. A 20 pF Cb reaches -9.0 dB everywhere,
+but the gate then settles through the 40 kohm gate resistors in about 4 us,
+and the function bench would have to run for 5 us (about 4 minutes a corner).
+A smaller gate resistor would cost noise figure and was not tried. Ls above
+1.3 nH takes the IM3 slope at tt under 2.5.

@@ -109,7 +109,7 @@ are hand estimates; those in D1 to D9 and E1 to E4 are schematic runs.
    * - R12
      - A 40 kohm gate resistor with a 10 pF block settles in about 0.4 us.
      - minor
-     - Cb is 2.5 pF inside the match, and the function bench waits more than
+     - Cb is 3.9 pF inside the match, and the function bench waits more than
        five time constants before the kick and the tone.
      - function rows
    * - R13

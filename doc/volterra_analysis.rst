@@ -42,14 +42,17 @@ Run the script from the repository root::
 
 It needs ngspice and the sky130A kit under ``$PDK_ROOT`` (``/opt/pdk`` when
 unset). It runs four ngspice decks one after another, each on one thread,
-prints its progress and finishes in about a minute. It then rewrites
+prints its progress and finishes in about two minutes. Each deck runs in the
+kit's compatibility mode (``set ngbehavior=hsa``), without which the kit's
+models give other figures. It then rewrites
 ``doc/volterra_table.rst``, which is included below. Use ``--workdir DIR`` to
 keep the decks, logs and raw files, and ``--table FILE`` to write the table
 elsewhere. The script exits non-zero when ngspice reports an error, when a
 polynomial fit changes with its span, or when the series solution and the DC
 curves disagree on the cancellation current.
 
-All runs use the tt models with the cascode gate at 1.8 V.
+All runs use the tt models with the cascode gate at 1.8 V. The table below
+comes from ``python3 analysis/volterra.py`` at commit d775c2b.
 
 .. list-table::
    :header-rows: 1
@@ -107,8 +110,8 @@ The series estimate takes the squared intercept amplitude at the gates as
 through the input Q (the gates see Q_in times the source EMF). Q_in is taken
 at 1.5 and 2. With the auxiliary tail on, the residual third order vanishes
 at the solution, so the table gives the series IIP3 with I_aux half a DAC step
-off. One step of I_unit (8 + code) is about
-1/11.5 of the current near the typical code.
+off. The DAC gives I_unit times the code, so half a step is about 1/6 of the
+current at the typical code of 3.
 
 The second estimate drives two tones of -25 dBm each through the DC curves:
 the per-side currents of the main pair, the source curve of M3 and the
@@ -128,18 +131,16 @@ Results
 
 .. include:: volterra_table.rst
 
-The cascode node settles near 0.93 V, because M3 sees about 0.9 V of
+The cascode node settles near 0.90 V, because M3 sees about 0.9 V of
 source-to-body voltage, which raises its threshold. M1 keeps 0.6 V across it,
-so the main tail node sits near 0.33 V.
+so the main tail node sits near 0.30 V.
 
-Once h3 is kept, alpha approaches 0.25 only with an auxiliary pair near a
-millimetre wide. The first cut therefore accepts alpha of 0.30 with a W2 of
-a few hundred micrometres. The linear-cascode solution needs less current at
+Once h3 is kept, alpha reaches 0.25 only with an auxiliary pair about half a
+millimetre wide. The linear-cascode solution needs less current at
 the same width, but it leaves the third order of M3 uncancelled.
 
 The series solution does not hold at the test level. At -25 dBm the null of
-the DC curves lies about a third above it at Q_in 1.5 and more than half above
-it at Q_in 2, and the auxiliary pair at the series current gains only a few dB
+the DC curves lies about a quarter above it, and the auxiliary pair at the series current gains only a few dB
 over the auxiliary tail off. This agrees with case R2 of the design review.
 Both currents lie well above 0.6 mA, so the range of the auxiliary DAC must be
 set from the two-tone runs on the transistors.
