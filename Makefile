@@ -26,8 +26,9 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
-# recorded two-tone level sweep on the transistors at tt
-sweep:
+# recorded two-tone level sweep at tt on the extracted core
+sweep: layout
+	signoff extract signoff/lna_core.toml lna_core
 	$(PYTHON) doc/level_sweep.py
 
 # core layout, drawn by its klayout.db script
