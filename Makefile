@@ -10,7 +10,7 @@ all: test tt
 
 # typical-corner benches and the results table
 # A bench with a missed row or an error is named at the end, after the table.
-tt:
+tt: layout
 	@missed=""; \
 	for bench in $(BENCHES); do \
 		echo "tt: $$bench"; \
@@ -23,8 +23,10 @@ tt:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
+	signoff run signoff/lna_core.toml
 	signoff run $(CONFIG)
+	signoff run signoff/crossings.toml
 
 # recorded two-tone level sweep at tt on the extracted core
 sweep: layout

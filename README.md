@@ -4,7 +4,7 @@ apd_lna is a 2.1 GHz fully differential low-noise amplifier for the receive path
 
 ```
           lumped match              lna_core                              lumped output section
- inp --Cb--Lg--+-- M1P gate  M3P cascode (gate on the filtered vdd)   dp --+-- Ld -- vdd
+ inp --Cb--Lg--+-- M1P gate  M3P cascode (gate on the filtered vdd)   dp --+-- Ld (centre tap to vdd)
                |             cp = M1P drain = M2P gate                     |-- Lo -- outp
               Rg  vg         M2P drain on dp                              Cd          100 ohm
                |             M1P source --Ls--+-- tail --Rt--Ct-- vss                 load
@@ -15,35 +15,46 @@ apd_lna is a 2.1 GHz fully differential low-noise amplifier for the receive path
 
 | Block | File | Contents |
 |---|---|---|
-| lna_core | spice/lna_core.spice | Main pair M1, cascodes M3, auxiliary pair M2, tail mirrors, gate-bias replica, gate resistors |
+| lna_core | spice/lna_core.spice | Main pair M1, cascodes M3, auxiliary pair M2 and the two tail mirrors (drawn) |
+| gate_bias | spice/gate_bias.spice | Gate-bias replica of M1 and the poly gate resistors |
 | bias_cgm | spice/bias_cgm.spice | Constant-gm beta multiplier at the main pair's length, with start-up |
 | bias_ptat | spice/bias_ptat.spice | Weak-inversion PTAT cell with start-up and the 3-bit binary DAC |
 | lna_core layout | layout/lna_core.py | klayout.db script of the core, checked by signoff/lna_core.toml |
-| lna_top | spice/lna_top.spice | The three blocks, the MIM and poly parts outside the core, and the lumped inductors |
-| inductor_q, capacitor_q | spice/lumped.spice | Lumped parts with a stated Q at 2.1 GHz |
-| trim table | spice/trim_table.spice | Trim code of each process |
+| lna_top | spice/lna_top.spice | The four blocks, the MIM and poly parts outside the core, and the lumped parts |
+| inductor_q, capacitor_q, inductor_ct | spice/lumped.spice | Lumped parts with a stated Q at 2.1 GHz, and the centre-tapped drain inductor |
+| trim table | spice/trim_table.spice | Trim code of each process corner, MOS and passives together |
 
 ## Results
 
-All figures are from the schematic. The tt column comes from `make tt` at commit a234a25 (2026-12-23 07:29 UTC, also written to `doc/results_tt.md`), and the worst-corner column from `signoff run signoff/apd_lna.toml` at commit 07e8bf3 (2026-12-23 07:19 UTC), whose circuit is the same. The corners are tt (1.8 V, 27 C), ss at 1.62 V and ff at 1.98 V, each at -40 and 85 C.
+The core lna_core is simulated from its extracted layout (C only, by Magic through signoff). The gate bias, the two bias cells and the lumped parts are schematics. signoff prints such rows as "on the schematic", because part of the circuit is still schematic. The figures come from `.ci/run` on a clean clone of commit a6d0735 (2026-12-23 12:39 UTC, `signoff run signoff/apd_lna.toml` and `signoff run signoff/crossings.toml`). The locked corners are tt (1.8 V, 27 C), ss with high passives at 1.62 V and ff with low passives at 1.98 V, each at -40 and 85 C. The crossings are ff with high passives (-40 C at 1.98 V, 85 C at 1.62 V) and ss with low passives (-40 C at 1.62 and at 1.98 V).
 
-| Row | Limit | tt | Worst corner |
-|---|---|---|---|
-| Transducer gain Sdd21 at 2.1 GHz | at least 10 dB | 12.39 dB | 11.26 dB (ss_cold) |
-| Sdd11, 2.0 to 2.2 GHz | at most -8 dB | -13.39 dB | -8.40 dB (ss_hot) |
-| Noise figure at 2.1 GHz | at most 5 dB | 2.32 dB | 3.54 dB (ss_hot) |
-| IIP3, two tones of -25 dBm at 2.05 and 2.15 GHz | at least -7 dBm | +2.75 dBm | -4.44 dBm (ss_cold) |
-| IIP3 gain over the auxiliary tail off (tt only) | at least 6 dB | 7.79 dB | |
-| Common-mode to differential rejection, 30 mismatch samples | at least 25 dB | 48.79 dB (tt only) | |
-| Auxiliary tail VDS at ss_cold, 1.62 V | at least 100 mV | | 132.9 mV (ss_cold) |
-| Supply power (tt only) | at most 12 mW | 8.44 mW | |
-| Rollett K, 0.1 to 10 GHz | above 1 | 11.06 | 5.53 (ff_cold) |
-| Gain of a -30 dBm tone from power-up | at least 10 dB | 12.41 dB | 11.24 dB (ss_cold) |
-| IM3 slope, -35 to -25 dBm (project row) | 2.5 to 3.5 | 1.70 (missed) | 1.27 (ff_hot, missed) |
+| Row | Limit | tt | Worst locked corner | Worst crossing |
+|---|---|---|---|---|
+| Transducer gain Sdd21 at 2.1 GHz | at least 10 dB | 10.91 dB | 10.91 dB (tt) | CROSS_S21 |
+| Sdd11, 2.0 to 2.2 GHz | at most -8 dB | -13.91 dB | -8.91 dB (ff_cold) | CROSS_S11 |
+| Noise figure at 2.1 GHz | at most 5 dB | 2.66 dB | 3.41 dB (ss_hot) | CROSS_NF |
+| IIP3, two tones of -25 dBm at 2.05 and 2.15 GHz | at least -7 dBm | +2.99 dBm | -4.99 dBm (ss_cold) | CROSS_IIP3 |
+| IIP3 gain over the auxiliary tail off (tt only) | at least 6 dB | 6.98 dB | | |
+| Common-mode to differential rejection, 30 mismatch samples (tt only) | at least 25 dB | 41.40 dB (least sample) | | |
+| Auxiliary tail VDS at ss_cold, 1.62 V | at least 100 mV | | 125.5 mV (ss_cold) | CROSS_HEAD |
+| Supply power (tt only) | at most 12 mW | 9.49 mW | | |
+| Rollett K, 0.1 to 10 GHz | above 1 | 14.90 | 5.99 (ff_cold) | CROSS_K |
+| Gain of a -30 dBm tone from power-up | at least 10 dB | 10.92 dB | 10.92 dB (tt) | |
+| Common-mode mu, 0.1 to 10 GHz (project row) | at least 1 | 1.006 | 1.006 (ss_hot) | CROSS_MU |
+| Common-mode input resistance, output common mode open (project row) | at least 0 ohm | 9.0 ohm | 2.1 ohm (ss_cold) | CROSS_RIN |
+| Auxiliary tail change from 1.62 to 1.98 V (project row) | at most 10 % | 5.2 % | 8.6 % (ss_cold) | CROSS_SUP |
+| Trim table loss against the best code (project row) | at most 1 dB | 0 dB | 0.32 dB (ff_hot) | CROSS_TRIM |
+| IM3 slope, -35 to -25 dBm (project row) | 2.5 to 3.5 | 3.10 | 1.57 (ff_cold, missed) | |
 
-The IIP3 gain holds at the test level only: the recorded level sweep (`doc/level_sweep.rst`, `make sweep` at commit 07e8bf3) gives 1.9 dB at -45 dBm a tone and 2.1 dB at -20 dBm, and the IM3 slope row is open for that reason.
+The IIP3 gain holds near the test level only. At small signal the auxiliary pair gives more third-order current than cancellation needs, and the surplus shrinks with level until the two meet near -25 dBm a tone (`doc/level_sweep.rst`). The IM3 slope row is open for that reason at ff_hot (2.43) and ff_cold (1.57). Every unmet row is listed, with its reason, in `signoff/pending`, which CI prints.
 
-The rows marked "extracted" in the specification are measured on the schematic until the core is drawn. Every unmet row is listed, with its reason, in `signoff/pending`, which CI prints.
+## Operating limits
+
+You can terminate the common mode of the input and of the output with any passive impedance: the common-mode two-port has a mu factor of 1 or more from 0.1 to 10 GHz at every corner and crossing, so no passive termination makes it oscillate. The benches tried 25 ohm at both sides and an open output common mode, and the function bench adds a 50 mV common-mode step at its input. The drain inductor must be one centre-tapped spiral with a coupling of about 0.9 between its halves. On the schematic, a coupling of 0.7 lowered the IIP3 gain at tt from 7.6 to 6.3 dB (design notes).
+
+The IIP3 at -25 dBm a tone is not the small-signal IIP3. Use the level sweep when you budget a receiver for weaker signals. The 30 ns two-tone run that the specification sets is not settled, and it reads IIP3 about 0.3 dB low.
+
+The trim code is chosen per process corner at 27 C and 1.8 V and held over supply and temperature (`spice/trim_table.spice`). The table holds codes 4, 3, 1, 2 and 1 for process_index 0 to 4 (tt, ss with high passives, ff with low passives, ff with high passives, ss with low passives).
 
 ## Pins
 
