@@ -255,16 +255,35 @@ folder.
 Cancellation holds at the test level only
 -----------------------------------------
 
-The level sweep (``make sweep`` at commit 07e8bf3) shows that the IIP3 gain
-of 7.8 dB is reached at -25 dBm a tone only. It is 1.9 dB at -45 dBm, 2.3 dB
-at -35 dBm and 2.1 dB at -20 dBm, while the main pair alone stays near
--5 dBm from -45 to -20 dBm. At small signal the auxiliary pair's third-order
-term is only about a fifth of what cancellation needs, and its IM3 grows
-faster than the cube of the level up to -25 dBm, where it meets the main
-IM3. The worse product's IM3 slope from -35 to -25 dBm is therefore 1.70 at
-tt, against 2.5 to 3.5 in the project's row. Three attempts at a design that
-meets both that row and the IIP3 gain of the specification, each a
-``signoff sim`` of the twotone bench at tt on a copy:
+The level sweep (``make sweep`` at commit 07e8bf3, first circuit) showed
+that the IIP3 gain of 7.8 dB was reached at -25 dBm a tone only. It was
+1.9 dB at -45 dBm, 2.3 dB at -35 dBm and 2.1 dB at -20 dBm, while the main
+pair alone stayed near -5 dBm. An earlier version of this note read that as
+an auxiliary term too small at small signal and growing faster than the cube
+of the level. That reading was the wrong way round. Splitting each output
+product into its main part (auxiliary tail off) and its auxiliary part (on
+less off) shows that at small signal the auxiliary IM3 is larger than
+cancellation needs, and that it shrinks with level as the auxiliary pair
+compresses, until the two match near the test level. Halving the auxiliary
+reference raised IIP3 at -45 dBm and lowered it at -25 dBm, as that reading
+predicts. The worse product's IM3 slope from -35 to -25 dBm was therefore
+1.70 at tt, against 2.5 to 3.5 in the project's row.
+
+The sweep now prints that split. On the present circuit with the extracted
+core (``make sweep`` at commit 6be9e7e, tt) the auxiliary part is 1.08 and
+1.00 of the main part, at 169 and 173 degrees from it, from -45 to -30 dBm,
+0.99 and 0.92 at -25 dBm, and 0.79 and 0.73 at -20 dBm. It still shrinks
+with level, but it starts much nearer to 1, so the IIP3 gain is 6.6 to
+7.0 dB from -45 to -25 dBm (IIP3 +2.8 to +3.0 dBm) and falls to 4.3 dB at
+-20 dBm. The slope at tt is 3.10. The wide auxiliary mirror and the higher
+auxiliary current that came with it moved the auxiliary pair away from the
+weak inversion in which its third-order term fell fastest with level. At the
+fast corners the slope is still 2.43 (ff_hot) and 1.57 (ff_cold), so the row
+stays open there.
+
+Three attempts on the first circuit at a design that met both that row and
+the IIP3 gain of the specification, each a ``signoff sim`` of the twotone
+bench at tt on a copy:
 
 1. The trim code of the present circuit, 2 to 7. The slope reaches 2.47 to
    2.74 at code 7, where IIP3 is +0.30 dBm (5.3 dB of gain). At codes 3 and 2
@@ -277,8 +296,8 @@ meets both that row and the IIP3 gain of the specification, each a
    slopes of 0.99 and 1.91. The slope is in range from code 6 up, where IIP3
    is -5.4 dBm or lower, below the figure with the auxiliary tail off.
 
-In every case the slope is in range only where the auxiliary pair no longer
-cancels at -25 dBm. The row stays open with its best figure, 1.70 at tt.
+In every case the slope was in range only where the auxiliary pair no longer
+cancelled at -25 dBm.
 
 Temperature law of the auxiliary current
 ----------------------------------------
