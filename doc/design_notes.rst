@@ -270,7 +270,7 @@ predicts. The worse product's IM3 slope from -35 to -25 dBm was therefore
 1.70 at tt, against 2.5 to 3.5 in the project's row.
 
 The sweep now prints that split. On the present circuit with the extracted
-core (``make sweep`` at commit 6be9e7e, tt) the auxiliary part is 1.08 and
+core (``make sweep`` at commit 5a1a6ae, tt) the auxiliary part is 1.08 and
 1.00 of the main part, at 169 and 173 degrees from it, from -45 to -30 dBm,
 0.99 and 0.92 at -25 dBm, and 0.79 and 0.73 at -20 dBm. It still shrinks
 with level, but it starts much nearer to 1, so the IIP3 gain is 6.6 to

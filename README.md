@@ -26,27 +26,27 @@ apd_lna is a 2.1 GHz fully differential low-noise amplifier for the receive path
 
 ## Results
 
-The core lna_core is simulated from its extracted layout (C only, by Magic through signoff). The gate bias, the two bias cells and the lumped parts are schematics. signoff prints such rows as "on the schematic", because part of the circuit is still schematic. The figures come from `.ci/run` on a clean clone of commit a6d0735 (2026-12-23 12:39 UTC, `signoff run signoff/apd_lna.toml` and `signoff run signoff/crossings.toml`). The locked corners are tt (1.8 V, 27 C), ss with high passives at 1.62 V and ff with low passives at 1.98 V, each at -40 and 85 C. The crossings are ff with high passives (-40 C at 1.98 V, 85 C at 1.62 V) and ss with low passives (-40 C at 1.62 and at 1.98 V).
+The core lna_core is simulated from its extracted layout (C only, by Magic through signoff). The gate bias, the two bias cells and the lumped parts are schematics. signoff prints such rows as "on the schematic", because part of the circuit is still schematic. The figures come from `.ci/run` on a clean clone of commit a6d0735 (2026-12-23 12:39 UTC, `signoff run signoff/apd_lna.toml` and `signoff run signoff/crossings.toml`; the first ended SIGNOFF OPEN with its open rows in `signoff/pending`, the second SIGNOFF PASS). The locked corners are tt (1.8 V, 27 C), ss with high passives at 1.62 V and ff with low passives at 1.98 V, each at -40 and 85 C. The crossings are ff with high passives (-40 C at 1.98 V, 85 C at 1.62 V) and ss with low passives (-40 C at 1.62 and at 1.98 V).
 
 | Row | Limit | tt | Worst locked corner | Worst crossing |
 |---|---|---|---|---|
-| Transducer gain Sdd21 at 2.1 GHz | at least 10 dB | 10.91 dB | 10.91 dB (tt) | CROSS_S21 |
-| Sdd11, 2.0 to 2.2 GHz | at most -8 dB | -13.91 dB | -8.91 dB (ff_cold) | CROSS_S11 |
-| Noise figure at 2.1 GHz | at most 5 dB | 2.66 dB | 3.41 dB (ss_hot) | CROSS_NF |
-| IIP3, two tones of -25 dBm at 2.05 and 2.15 GHz | at least -7 dBm | +2.99 dBm | -4.99 dBm (ss_cold) | CROSS_IIP3 |
+| Transducer gain Sdd21 at 2.1 GHz | at least 10 dB | 10.91 dB | 10.91 dB (tt) | 10.33 dB (ffhi_hot) |
+| Sdd11, 2.0 to 2.2 GHz | at most -8 dB | -13.91 dB | -8.91 dB (ff_cold) | -8.76 dB (ffhi_hot) |
+| Noise figure at 2.1 GHz | at most 5 dB | 2.66 dB | 3.41 dB (ss_hot) | 3.21 dB (ffhi_hot) |
+| IIP3, two tones of -25 dBm at 2.05 and 2.15 GHz | at least -7 dBm | +2.99 dBm | -4.99 dBm (ss_cold) | -3.30 dBm (ffhi_cold) |
 | IIP3 gain over the auxiliary tail off (tt only) | at least 6 dB | 6.98 dB | | |
 | Common-mode to differential rejection, 30 mismatch samples (tt only) | at least 25 dB | 41.40 dB (least sample) | | |
-| Auxiliary tail VDS at ss_cold, 1.62 V | at least 100 mV | | 125.5 mV (ss_cold) | CROSS_HEAD |
+| Auxiliary tail VDS at ss_cold, 1.62 V | at least 100 mV | | 125.5 mV (ss_cold) | 137.9 mV (sslo_cold) |
 | Supply power (tt only) | at most 12 mW | 9.49 mW | | |
-| Rollett K, 0.1 to 10 GHz | above 1 | 14.90 | 5.99 (ff_cold) | CROSS_K |
+| Rollett K, 0.1 to 10 GHz | above 1 | 14.90 | 5.99 (ff_cold) | 8.42 (sslo_cold) |
 | Gain of a -30 dBm tone from power-up | at least 10 dB | 10.92 dB | 10.92 dB (tt) | |
-| Common-mode mu, 0.1 to 10 GHz (project row) | at least 1 | 1.006 | 1.006 (ss_hot) | CROSS_MU |
-| Common-mode input resistance, output common mode open (project row) | at least 0 ohm | 9.0 ohm | 2.1 ohm (ss_cold) | CROSS_RIN |
-| Auxiliary tail change from 1.62 to 1.98 V (project row) | at most 10 % | 5.2 % | 8.6 % (ss_cold) | CROSS_SUP |
-| Trim table loss against the best code (project row) | at most 1 dB | 0 dB | 0.32 dB (ff_hot) | CROSS_TRIM |
+| Common-mode mu, 0.1 to 10 GHz (project row) | at least 1 | 1.006 | 1.006 (ss_hot) | 1.006 (ffhi_hot) |
+| Common-mode input resistance, output common mode open (project row) | at least 0 ohm | 9.0 ohm | 2.1 ohm (ss_cold) | 5.8 ohm (sslo_cold_hv) |
+| Auxiliary tail change from 1.62 to 1.98 V (project row) | at most 10 % | 5.2 % | 8.6 % (ss_cold) | 8.0 % (sslo_cold) |
+| Trim table loss against the best code (project row) | at most 1 dB | 0 dB | 0.32 dB (ff_hot) | 0.95 dB (ffhi_cold) |
 | IM3 slope, -35 to -25 dBm (project row) | 2.5 to 3.5 | 3.10 | 1.57 (ff_cold, missed) | |
 
-The IIP3 gain holds near the test level only. At small signal the auxiliary pair gives more third-order current than cancellation needs, and the surplus shrinks with level until the two meet near -25 dBm a tone (`doc/level_sweep.rst`). The IM3 slope row is open for that reason at ff_hot (2.43) and ff_cold (1.57). Every unmet row is listed, with its reason, in `signoff/pending`, which CI prints.
+At tt the IIP3 gain holds from -45 to -25 dBm a tone (6.6 to 7.0 dB, IIP3 +2.8 to +3.0 dBm) and falls to 4.3 dB at -20 dBm, on the extracted core (`doc/level_sweep.rst`, `make sweep` at commit 5a1a6ae). The auxiliary part of each IM3 product shrinks with level as the auxiliary pair compresses. At the fast corners it starts further from the main part, so the IM3 slope row is open at ff_hot (2.43) and ff_cold (1.57). Every unmet row is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Operating limits
 
