@@ -142,11 +142,13 @@ are hand estimates; those in D1 to D9 and E1 to E4 are schematic runs.
        times what cancellation needs and shrinks with level until the two
        match near the test level.
      - serious
-     - None in this circuit. Three recorded attempts did not give an IM3
-       slope near 3 with the 6 dB gain at -25 dBm. The level sweep now splits
-       each product into its main and auxiliary parts, and the small-signal
-       IIP3 is given beside the -25 dBm figure.
-     - project row im3_slope (listed as unmet), ``make sweep``
+     - Three recorded attempts on the first circuit did not give an IM3 slope
+       near 3 with the 6 dB gain at -25 dBm. The level sweep now splits each
+       product into its main and auxiliary parts. On the present circuit the
+       gain holds from -45 to -25 dBm at tt (slope 3.10), but not at ff_hot
+       and ff_cold.
+     - project row im3_slope (listed as unmet at ff_hot and ff_cold),
+       ``make sweep`` on the extracted core
    * - D2
      - The common-mode two-port has a mu factor of 0.17 at 2.66 GHz, and with
        the output common mode open its input resistance is -29 ohm at
@@ -161,8 +163,9 @@ are hand estimates; those in D1 to D9 and E1 to E4 are schematic runs.
      - Away from tt the IIP3 gain at -25 dBm with the 27 C code is 3.0 to
        4.4 dB, and the main pair alone gives -7.44 dBm at ss_cold.
      - minor
-     - The iip3 row holds with margin at every corner and crossing, and the
-       steeper temperature law is tried (ptat_law).
+     - The iip3 row holds with at least 2 dB of margin at every corner and
+       crossing on the extracted core. Three attempts at a steeper
+       temperature law were not kept (ptat_law, listed).
      - iip3 row at every corner and crossing, trim bench at -40 and 85 C
    * - D4
      - At ss, -40 C and 1.62 V the auxiliary tail mirror has 131 mV of VDS
@@ -222,7 +225,8 @@ are hand estimates; those in D1 to D9 and E1 to E4 are schematic runs.
        at 2.2 GHz.
      - serious
      - That case is the crossing corner ffhi_hot, and the match is centred
-       for it.
+       for it (-8.76 dB extracted). The 1 dB margin of the plan was not
+       reached (design notes).
      - s11 row of the crossings configuration
    * - E3
      - The auxiliary mirror cannot hold a 200 mV budget at ss with low
@@ -237,5 +241,6 @@ are hand estimates; those in D1 to D9 and E1 to E4 are schematic runs.
      - minor
      - The part is stated as 30 nH of differential inductance a side,
        L(1 + k), with its Q in that mode.
-     - sparam bench: Sdd21 at tt is 12.389 dB with the centre-tapped part and
-       with two separate 30 nH inductors
+     - sparam bench: Sdd21 at tt was 12.389 dB with the centre-tapped part
+       and with two separate 30 nH inductors (``signoff sim`` on commit
+       a2e3633 with and without the part)

@@ -80,7 +80,7 @@ This passes the tests of the measurement code:
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`make signoff` runs the whole sign-off, and `make sweep` records the two-tone level sweep (`doc/level_sweep.rst` and `doc/level_sweep.png`).
+`make layout` draws the core into `build/gds/`. `make signoff` runs the whole sign-off of the three configurations (the drawn core alone, the locked corners and the crossings), and `make sweep` records the two-tone level sweep on the extracted core (`doc/level_sweep.rst` and `doc/level_sweep.png`).
 
 ## Layout
 
@@ -122,4 +122,5 @@ The project needs ngspice (45), the sky130A kit under `$PDK_ROOT`, Python 3.11 w
 | doc/design_review.rst | The review cases of the plan, their fixes and the runs that cover them |
 | doc/design_notes.rst | Design failures met, with cause and fix |
 | doc/volterra_analysis.rst | First-cut sizing of the linearizer from the power-series and Volterra analysis |
-| doc/level_sweep.rst | Recorded two-tone level sweep at tt |
+| doc/level_sweep.rst | Recorded two-tone level sweep at tt on the extracted core, with each IM3 product split into its main and auxiliary parts |
+| doc/crossings.rst | The shortest bench of each block at the crossings of the supply and temperature ranges, outside CI |
