@@ -16,10 +16,11 @@ Vsp srcp tail 0
 Vsn srcn tail 0
 
 * reference currents
-* The auxiliary reference is the typical code's 27 uA steps at every corner.
-* The DAC's unit current moves with temperature and the poly corner, which
-* only the full circuit models, so the corner's own code would overstate the
-* current at ss and -40 C.
+* Hold the auxiliary reference at a fixed 27 uA a code step at every corner.
+* That is about half of the present DAC's unit, so this row judges the copy
+* at a lower current than the full circuit runs. The DAC's unit moves with
+* temperature and the poly corner, which only the full circuit models, and
+* the powerup bench's aux_supply row judges the tail at its real current.
 Imain vdd imain pwl(0 0 {ramp} 100u)
 Iaux vdd iref pwl(0 0 {ramp} {27u*trim_code_0})
 Viaux iref iaux 0
