@@ -1,16 +1,16 @@
 # apd_lna
 
 CONFIG := signoff/apd_lna.toml
-BENCHES := sparam noise twotone linearizer cmrr powerup function trim
+BENCHES := sparam noise twotone linearizer cmrr powerup function trim model
 PYTHON := python3
 
-.PHONY: all tt test signoff sweep pending clean layout layout-png
+.PHONY: all tt test signoff sweep pending clean layout layout-png model
 
 all: test tt
 
 # typical-corner benches and the results table
 # A bench with a missed row or an error is named at the end, after the table.
-tt: layout
+tt: layout model
 	@missed=""; \
 	for bench in $(BENCHES); do \
 		echo "tt: $$bench"; \
@@ -23,7 +23,7 @@ tt: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	signoff run signoff/lna_core.toml
 	signoff run $(CONFIG)
 	signoff run signoff/crossings.toml
@@ -32,6 +32,13 @@ signoff: layout
 sweep: layout
 	signoff extract signoff/lna_core.toml lna_core
 	$(PYTHON) doc/level_sweep.py
+
+# behavioural core, compiled for ngspice
+model: build/model/lna_core.osdi
+
+build/model/lna_core.osdi: model/lna_core.va
+	mkdir -p build/model
+	openvaf model/lna_core.va -o $@
 
 # core layout, drawn by its klayout.db script
 layout:
