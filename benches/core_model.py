@@ -24,7 +24,6 @@ WORKERS = 3
 
 # The sweep at the bias drain voltage counts this many times more in a fit.
 BIAS_WEIGHT = 4.0
-SLOPE_WEIGHT = 1.0
 
 # Mirrors carry only even-order signal, so their laws are fitted near the bias.
 # Their output sweeps start 20 mV above vss at the lowest.
@@ -178,7 +177,6 @@ def offsets(centre, steps):
 def sweep_plan(bias):
     """Each device group: held nodes, the swept gate and the currents to save."""
     drains = [step / 10.0 for step in range(-5, 6)]
-    gates = (-0.1, -0.05, 0.0, 0.05, 0.1)
     plan = []
     for k, step in enumerate((-0.3, -0.15, 0.0, 0.15, 0.3)):
         plan.append((f"m1_d{k}", {"cp": bias["cp"] + step}, "gp", bias["gp"] - 0.5, bias["gp"] + 0.5, ("srcp",)))
@@ -194,11 +192,6 @@ def sweep_plan(bias):
     for k, step in enumerate(drains):
         plan.append((f"m2_d{k}", {"vcas": 0.0, "dp": bias["dp"] + step}, "cp",
                      bias["cp"] - 0.45, bias["cp"] + 0.45, ("dp",)))
-    for k, step in enumerate(gates):
-        plan.append((f"m3_g{k}", {"gp": 0.0, "vcas": bias["vcas"] + step}, "dp",
-                     bias["dp"] - 0.5, bias["dp"] + 0.5, ("cp",)))
-        plan.append((f"m2_g{k}", {"vcas": 0.0, "cp": bias["cp"] + step}, "dp",
-                     bias["dp"] - 0.5, bias["dp"] + 0.5, ("dp",)))
     for k, step in enumerate((-0.1, 0.1)):
         plan.append((f"m2_s{k}", {"vcas": 0.0, "auxs": bias["auxs"] + step}, "cp",
                      bias["cp"] + step - 0.45, bias["cp"] + step + 0.45, ("dp",)))
@@ -246,14 +239,10 @@ def fit_devices(folder, bias, ut):
             if name.startswith(key + "_"):
                 data = table(folder, name)
                 held, swept = plan[name]
-                along = "vd" if swept == drain else "vg"
-                at_bias = held.get(drain) == bias[drain] or held.get(gate) == bias[gate]
-                weight = BIAS_WEIGHT if at_bias else 1.0
-                sweeps.append(sweep_arrays(data, swept, gate, drain, source, current(data))
-                              + (key, weight, along))
+                weight = BIAS_WEIGHT if held.get(drain) == bias[drain] else 1.0
+                sweeps.append(sweep_arrays(data, swept, gate, drain, source, current(data)) + (key, weight))
         try:
-            result, rms = fit_law(key, sweeps, ut, centre={"vg": bias[gate], "vd": bias[drain]}, width=0.15,
-                                  slope_weight=SLOPE_WEIGHT)
+            result, rms = fit_law(key, sweeps, ut, centre=bias[gate], width=0.15)
         except FitError as error:
             fail(str(error))
         laws[key] = result[key]

@@ -48,12 +48,10 @@ def _check_sweep(name, sweep):
     for array in (vg, vd, vs, current):
         if not np.all(np.isfinite(array)):
             raise FitError(f"{name}: the sweep data hold a value that is not finite")
-    along = sweep[6] if len(sweep) > 6 else "vg"
-    grid = vg if along == "vg" else vd
-    steps = np.diff(grid)
+    steps = np.diff(vg)
     if not np.allclose(steps, steps[0], rtol=1e-3, atol=1e-9) or steps[0] <= 0:
-        raise FitError(f"{name}: the swept voltage of a sweep is not an even rising grid")
-    return vg, vd, vs, current, along, grid
+        raise FitError(f"{name}: the gate voltage of a sweep is not an even rising grid")
+    return vg, vd, vs, current
 
 
 def _differences(values, step):
@@ -64,51 +62,44 @@ def _differences(values, step):
     return first, second, third
 
 
-def fit_law(name, sweeps, ut, centre, width, floor=1e-7, fixed=None, slope_weight=1.0):
+def fit_law(name, sweeps, ut, centre, width, floor=1e-7, fixed=None):
     """Fit one law to DC sweeps of a device, its current and three derivatives.
 
-    sweeps is a list of (vg, vd, vs, current, key[, weight[, along]]): along
-    names the swept voltage ("vg", the default, or "vd"), which must be an
-    even rising grid. Each key gets its own scale current "is", so a
-    mirror's reference and output share every other parameter. The current
-    is matched over the whole sweep, relative to itself plus a floor, and
-    its first three derivatives along the sweep within width of centre (a
-    dict of the gate and drain bias, or the gate bias alone), relative to
-    their largest size there and times slope_weight. fixed holds parameters
-    not fitted.
+    sweeps is a list of (vg, vd, vs, current, key[, weight]) with vg an even
+    rising grid. Each key gets its own scale current "is", so a mirror's
+    reference and output share every other parameter. The current is
+    matched over the whole sweep, relative to itself plus a floor, and its
+    first three derivatives in the gate voltage within width of the gate
+    bias centre, relative to their largest size there. A sweep's weight
+    multiplies both. fixed holds parameters not fitted.
 
     Returns a law for each key and the relative rms error of the currents.
     """
     fixed = dict(fixed or {})
-    centres = centre if isinstance(centre, dict) else {"vg": centre}
     data = []
     keys = []
     for sweep in sweeps:
-        vg, vd, vs, current, along, grid = _check_sweep(name, sweep)
-        if along not in centres:
-            raise FitError(f"{name}: a sweep along {along} has no bias to centre on")
+        vg, vd, vs, current = _check_sweep(name, sweep)
         if sweep[4] not in keys:
             keys.append(sweep[4])
-        near = np.abs(grid[2:-2] - centres[along]) <= width
         weight = float(sweep[5]) if len(sweep) > 5 else 1.0
         data.append({"vg": vg, "vd": vd, "vs": vs, "current": current, "index": keys.index(sweep[4]),
-                     "along": along, "step": grid[1] - grid[0], "near": near, "weight": weight,
-                     "derivatives": _differences(current, grid[1] - grid[0])})
+                     "step": vg[1] - vg[0], "near": np.abs(vg[2:-2] - centre) <= width, "weight": weight,
+                     "derivatives": _differences(current, vg[1] - vg[0])})
     largest = max(float(np.max(np.abs(entry["current"]))) for entry in data)
     if not largest > 0:
         raise FitError(f"{name}: no current in the sweeps")
-    scales = {}
-    for along in {entry["along"] for entry in data}:
-        for order in range(3):
-            size = max((float(np.max(np.abs(entry["derivatives"][order][entry["near"]])))
-                        for entry in data if entry["along"] == along and np.any(entry["near"])), default=0.0)
-            if not size > 0:
-                raise FitError(f"{name}: no sweep point lies within {width} V of the bias along {along}")
-            scales[(along, order)] = size
+    scales = []
+    for order in range(3):
+        size = max((float(np.max(np.abs(entry["derivatives"][order][entry["near"]])))
+                    for entry in data if np.any(entry["near"])), default=0.0)
+        if not size > 0:
+            raise FitError(f"{name}: no sweep point lies within {width} V of the gate bias {centre:.3f} V")
+        scales.append(size)
 
     free = [parameter for parameter in LAW_PARAMETERS[1:] if parameter not in fixed]
     start = {"vt": 0.45, "n": 1.3, "gamma": 0.1, "theta1": 0.5, "theta2": 0.0, "sigma": 0.02, "lambda": 0.05}
-    lower = {"vt": -0.5, "n": 1.0, "gamma": -0.5, "theta1": 0.0, "theta2": 0.0, "sigma": -0.5, "lambda": -0.5}
+    lower = {"vt": -0.5, "n": 1.0, "gamma": -0.5, "theta1": 0.0, "theta2": 0.0, "sigma": -0.5, "lambda": 0.0}
     upper = {"vt": 1.5, "n": 3.0, "gamma": 1.0, "theta1": 20.0, "theta2": 50.0, "sigma": 0.5, "lambda": 2.0}
 
     def unpack(x):
@@ -125,8 +116,8 @@ def fit_law(name, sweeps, ut, centre, width, floor=1e-7, fixed=None, slope_weigh
             fitted = _differences(model, entry["step"])
             for order in range(3):
                 near = entry["near"]
-                parts.append(slope_weight * entry["weight"] * (fitted[order][near] - entry["derivatives"][order][near])
-                             / scales[(entry["along"], order)])
+                parts.append(entry["weight"] * (fitted[order][near] - entry["derivatives"][order][near])
+                             / scales[order])
         return np.concatenate(parts)
 
     x0 = np.array([start[p] for p in free] + [math.log(largest / 100.0)] * len(keys))
