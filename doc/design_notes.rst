@@ -566,3 +566,38 @@ but the gate then settles through the 40 kohm gate resistors in about 4 us,
 and the function bench would have to run for 5 us (about 4 minutes a corner).
 A smaller gate resistor would cost noise figure and was not tried. Ls above
 1.3 nH takes the IM3 slope at tt under 2.5.
+
+Behavioural core five decibels pessimistic
+-------------------------------------------
+
+The first fit of the Verilog-A core gave an IIP3 of -2.48 dBm at tt against
++2.99 dBm on the transistors (model bench on the extracted core, run folder
+of 15:00 UTC on 2026-12-23, before commit 80618d8). Two causes were found by
+comparing the 2.1 GHz admittance matrix of the model with that of the
+extracted core. The law was written from the body, so its source conductance
+was n times its gm (28.6 mS where the transistors give 21.4 mS), which
+changed the degeneration of M1 and of the cascodes. The law now works from
+the source with its own linear body term, and the DC sweeps move each source
+by 0.1 V so that term can be fitted. The capacitances were reciprocal
+branches averaged from the matrix, which put a negative 1 pF on the auxiliary
+source node and lost the 68 fF that carries the drain swing into the cascode
+node (Cdg of M2 and M3 is not Cgd). The model now keeps the capacitance
+matrix itself, a linear charge on each node. With both changes the tt
+difference fell to -0.13 dB.
+
+Behavioural core lost at ff_hot
+-------------------------------
+
+At ff_hot the auxiliary source sits at 0.73 V, above the mirror sweeps,
+which then ended at 0.6 V, and the model read the auxiliary tail 5 % high.
+The mirrors are now fitted within 0.2 V of their bias and at output voltages
+within 0.15 V of their own, with the sweep at the bias counted four times.
+That moved the ff_hot difference only from -1.27 to -1.17 dB. Its main part
+is the main path itself: with the auxiliary tail off the model reads the lower
+product 0.8 dB low at ff_hot, where M3's output conductance at its bias is
+3.5 mS and couples the drain swing into the cascode node. Drain sweeps of M2
+and M3 added to the fit improved ff_hot to -1.05 dB, but took tt to -0.80 dB,
+drove the cascode's lambda negative and left the transient unable to start
+(timestep too small) with a fit from the same data rounded differently. They
+were taken out, lambda is bounded at zero, and ff_hot stays the corner with
+the least margin (-1.17 dB against the 1.5 dB limit).
