@@ -4,7 +4,7 @@ CONFIG := signoff/apd_lna.toml
 BENCHES := sparam noise twotone linearizer cmrr powerup function trim
 PYTHON := python3
 
-.PHONY: all tt test signoff sweep pending clean layout layout-png
+.PHONY: all tt test signoff sweep touchstone settled compression pending clean layout layout-png
 
 all: test tt
 
@@ -32,6 +32,21 @@ signoff: layout
 sweep: layout
 	signoff extract signoff/lna_core.toml lna_core
 	$(PYTHON) doc/level_sweep.py
+
+# S-parameter files of the five locked corners, extracted core
+touchstone: layout
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) doc/touchstone.py
+
+# two-tone IIP3 after 30 ns and after 200 ns at tt, extracted core
+settled: layout
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) doc/settled_iip3.py
+
+# single-tone compression at tt, extracted core
+compression: layout
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) doc/compression.py
 
 # core layout, drawn by its klayout.db script
 layout:
