@@ -4,7 +4,7 @@ CONFIG := signoff/apd_lna.toml
 BENCHES := sparam noise twotone linearizer cmrr powerup function trim model
 PYTHON := python3
 
-.PHONY: all tt test signoff sweep pending clean layout layout-png model
+.PHONY: all tt test signoff sweep touchstone settled compression model-sweep pending clean layout layout-png model
 
 all: test tt
 
@@ -39,6 +39,25 @@ model: build/model/lna_core.osdi
 build/model/lna_core.osdi: model/lna_core.va
 	mkdir -p build/model
 	openvaf model/lna_core.va -o $@
+
+# level sweeps and compression on the behavioural core at every corner
+model-sweep: layout model
+	$(PYTHON) doc/model_sweep.py
+
+# S-parameter files of the five locked corners, extracted core
+touchstone: layout model
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) doc/touchstone.py
+
+# two-tone IIP3 after 30 ns and after 200 ns at tt, extracted core
+settled: layout
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) doc/settled_iip3.py
+
+# single-tone compression at tt, extracted core
+compression: layout
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) doc/compression.py
 
 # core layout, drawn by its klayout.db script
 layout:
