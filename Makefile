@@ -4,7 +4,7 @@ CONFIG := signoff/apd_lna.toml
 BENCHES := sparam noise twotone linearizer cmrr powerup function trim model
 PYTHON := python3
 
-.PHONY: all tt test signoff sweep touchstone settled compression model-sweep pending clean layout layout-png model
+.PHONY: all tt test signoff sweep touchstone settled compression model-sweep curves pending clean layout layout-png model
 
 all: test tt
 
@@ -58,6 +58,10 @@ settled: layout
 compression: layout
 	signoff extract signoff/lna_core.toml lna_core
 	$(PYTHON) doc/compression.py
+
+# S21, S11 and noise figure against frequency for the datasheet
+curves: touchstone
+	$(PYTHON) doc/curves.py
 
 # core layout, drawn by its klayout.db script
 layout:
