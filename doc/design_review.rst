@@ -73,7 +73,9 @@ are hand estimates; those in D1 to D9 and E1 to E4 are schematic runs.
      - serious
      - The model uses a tail-limited large-signal law for each pair, fitted
        over the full tail range, with the lumped parts kept in SPICE.
-     - model_agreement row (not built yet, listed as pending)
+     - model_agreement row at every corner; the model bench fits the
+       Verilog-A core at its corner from DC sweeps and an AC run of the
+       extracted core
    * - R7
      - The DAC law I_unit (8 + code) spans 1.875 to 1, not the range the first
        budget assumed.
@@ -148,7 +150,12 @@ are hand estimates; those in D1 to D9 and E1 to E4 are schematic runs.
        gain holds from -45 to -25 dBm at tt (slope 3.10), but not at ff_hot
        and ff_cold.
      - project row im3_slope (listed as unmet at ff_hot and ff_cold),
-       ``make sweep`` on the extracted core
+       ``make sweep`` on the extracted core, ``make model-sweep`` on the
+       behavioural core at every corner. At tt the model's IIP3 peaks at
+       -25 dBm (+2.80 dBm) where the transistors' peaks at -27 dBm
+       (+3.04 dBm), and both fall to about +0.5 dBm near -20 dBm, so the
+       model places the fall within about 1 dB of level. It reads the
+       small-signal IIP3 0.8 dB low (+2.02 against +2.79 dBm at -45 dBm).
    * - D2
      - The common-mode two-port has a mu factor of 0.17 at 2.66 GHz, and with
        the output common mode open its input resistance is -29 ohm at
@@ -212,7 +219,9 @@ are hand estimates; those in D1 to D9 and E1 to E4 are schematic runs.
      - minor
      - None, because the specification sets the 30 ns run. The settled
        figure is given beside it in the datasheet.
-     - iip3 row (30 ns)
+     - iip3 row (30 ns); ``make settled`` on the extracted core at tt gives
+       +2.99 dBm at 30 ns and +3.16 dBm at 200 ns, with the same figure at
+       half the step (Settled two-tone IIP3, make settled at 8337e42)
    * - E1
      - A tap resistor carries the whole drain current, and at ss with low
        passives, -40 C and 1.62 V only 10 ohm fits.
