@@ -71,7 +71,7 @@ def tone_phasors(time, voltage, frequencies, window):
 
     # Read the bins
     spectrum = np.fft.rfft(samples)
-    amplitudes = {}
+    phasors = {}
     for frequency in frequencies:
         position = frequency * window
         bin_index = int(round(position))
@@ -80,8 +80,8 @@ def tone_phasors(time, voltage, frequencies, window):
                 f"{frequency:.9g} Hz is not on a bin of the {window * 1e9:.6g} ns window "
                 f"(bins every {1e-6 / window:.6g} MHz)"
             )
-        amplitudes[frequency] = 2.0 * spectrum[bin_index] / count
-    return amplitudes
+        phasors[frequency] = 2.0 * spectrum[bin_index] / count
+    return phasors
 
 
 def products(f1, f2):
