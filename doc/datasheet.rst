@@ -1,0 +1,316 @@
+apd_lna datasheet
+=================
+
+apd_lna is a fully differential low-noise amplifier for 2.1 GHz in SKY130. An
+nfet_01v8 cascode pair sets the gain and noise, and its IIP3 is raised by
+active post-distortion: an nfet_01v8_lvt auxiliary pair, driven from the
+cascode nodes, adds a third-order drain current of opposite sign to that of the
+main pair. A constant-gm cell biases the main pair, and a PTAT cell with a
+3-bit DAC sets the auxiliary tail, whose code is trimmed once per process
+corner. The input is matched to a 100 ohm differential source, and an
+L-section presents 300 to 400 ohm to each drain from a 100 ohm differential
+load.
+
+Block diagram
+-------------
+
+::
+
+              input match                lna_core                         output section
+   inp --Cb--Lg--+-- gp   M1P --cp-- M3P (gate vcas) --dp--+-- Ld, centre tap to vdd
+                 CE       |     M2P gate on cp, drain on dp +-- Lo -- outp
+                 |       srcp --Ls--+                        Cd
+                srcp                tail --Rt--Ct-- vss
+   inn --Cb--Lg--+-- gn   (N side alike)
+                         main tail mirror  <-- imain <-- bias_cgm (constant gm)
+                         aux tail mirror   <-- iaux  <-- bias_ptat (PTAT, DAC trim2..0, aux_en)
+                         gate_bias: replica of M1, 40 kohm poly to gp and gn
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - inp, inn
+     - input
+     - RF input, 100 ohm differential, DC blocked by the match
+   * - outp, outn
+     - output
+     - RF output at vdd through the output section, 100 ohm differential load
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V, each through a bond wire of about 1 nH
+   * - trim2, trim1, trim0
+     - input, static
+     - Auxiliary tail code, binary, trim2 the MSB, full-swing levels; code 0 turns the tail off
+   * - aux_en
+     - input, static
+     - High turns the auxiliary tail on; low turns it fully off
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Process
+     - tt, ss and ff MOS, each with low or high passives (resistors and MIM together)
+   * - Source and load
+     - 100 ohm differential; any passive common-mode impedance
+   * - Signal
+     - 2.0 to 2.2 GHz; IIP3 specified with two tones of -25 dBm a tone
+
+Results
+-------
+
+Every row of the specification is simulated at every corner that it names,
+with the core from its drawn and extracted layout (C only) and the bias cells,
+gate bias and lumped parts as schematics. The model_agreement row compares the
+Verilog-A core, fitted at each corner from runs of the extracted core, with the
+transistors. The crossings (ff with high passives and ss with low passives at
+the supply and temperature ends) hold the specification's limits as project
+rows of their own configuration. Rows marked stretch are goals that gate
+nothing.
+
+.. include:: datasheet_results.rst
+
+One row is open. The IM3 slope from -35 to -25 dBm is 2.43 at ff_hot and
+1.57 at ff_cold against 2.5 to 3.5. One part of the plan is also open: the
+PTAT law of the auxiliary current is not steep enough to follow the best
+current at 85 C, although the iip3 row holds at every corner and crossing.
+Their records are in the design notes, and CI prints both from
+signoff/pending. The core alone passes its own sign-off (DRC, LVS, extraction
+and the mirror-copy row at tt, ss_cold and ff_hot), and the three planted
+faults (auxiliary drains crossed, auxiliary mirror short of fingers, and a
+layout drain swap) are caught.
+
+IIP3 for a receiver budget
+--------------------------
+
+The IIP3 row is read at -25 dBm a tone, near the level at which the auxiliary
+IM3 matches the main IM3 best. Use the small-signal figure for weaker signals.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IIP3 at -25 dBm, transistors
+     - IIP3 at -45 dBm, transistors
+     - IIP3 at -45 dBm, model
+     - IIP3 at -25 dBm, model
+   * - tt
+     - +2.99 dBm
+     - +2.79 dBm
+     - +2.02 dBm
+     - +2.80 dBm
+   * - ss_hot
+     - -2.47 dBm
+     -
+     - -1.65 dBm
+     - -2.10 dBm
+   * - ss_cold
+     - -4.99 dBm
+     -
+     - -4.36 dBm
+     - -5.07 dBm
+   * - ff_hot
+     - +2.58 dBm
+     -
+     - -0.98 dBm
+     - +1.41 dBm
+   * - ff_cold
+     - -2.10 dBm
+     -
+     - -4.30 dBm
+     - -2.02 dBm
+
+The transistor figures at -25 dBm are the iip3 row (extracted core, run
+named above the results), the one at -45 dBm is the Two-tone level sweep
+(extracted core, make sweep at 5a1a6ae), and the model figures are the Sweeps
+on the behavioural core (make model-sweep at 229e057). Away from tt the
+linearizer gains only 0.1 to 2 dB at -45 dBm, because the auxiliary IM3 is
+matched to the main IM3 near the test level (see the IIP3 gain in the
+parentheses of that document). For a budget at small signal, take the model's
+-45 dBm column, which reads about 0.8 dB low at tt.
+
+The 30 ns two-tone run of the specification is not settled. At tt the IIP3 is
++2.99 dBm at 30 ns and +3.16 dBm at 200 ns (extracted core, Settled two-tone
+IIP3, make settled at 8337e42), so the settled figure meets the stretch goal
+of +3 dBm that the 30 ns figure misses by 0.01 dB.
+
+Typical curves
+--------------
+
+S21 and S11 against frequency at the five corners (ss_hot and ss_cold lie on
+top of one another), and the noise figure at tt, on the extracted core
+(make curves at 1ffd6ef, with the Touchstone files of make touchstone at
+8337e42):
+
+.. image:: curves.png
+
+IIP3 and IM3 against input level at tt, auxiliary tail on and off (extracted
+core, Two-tone level sweep):
+
+.. image:: level_sweep.png
+
+IIP3 against level and gain compression at every corner, on the behavioural
+core (Sweeps on the behavioural core):
+
+.. image:: model_sweep.png
+
+Single-tone compression at tt on the extracted core gives an input P1dB of
+-10.75 dBm and an output P1dB of -0.84 dBm (Single-tone compression, make
+compression at 8337e42):
+
+.. image:: compression.png
+
+``make touchstone`` writes the four-port S-parameters of each corner to
+build/touchstone (Touchstone files).
+
+Common-mode stability
+---------------------
+
+The common-mode two-port has an Edwards-Sinsky mu of 1 or more from 0.1 to
+10 GHz at every corner and crossing (cm_mu row, least 1.006), so no passive
+common-mode termination at the input or output makes it oscillate. The
+benches also terminate the output common mode in 25 ohm (cm_stability row) and
+leave it open (cm_rin_open row); the common-mode input resistance stays
+positive in both. The function bench adds a 50 mV common-mode step at the
+input after power-up and then measures the gain of a -30 dBm tone. The
+centre-tapped drain inductor must couple its halves by about 0.9, because
+that coupling is what damps the common mode.
+
+Trim
+----
+
+The auxiliary tail current is the DAC unit (49 uA at tt, scaling as 1/R of
+the poly resistor) times the code, copied 4 to 1 by the auxiliary tail mirror.
+The code is chosen once per process corner, MOS and passives together, at
+27 C and 1.8 V, by the trim bench's search over the eight codes, and it is
+then held over supply and temperature. Measure or identify the process corner,
+then set trim2..0 from this table (spice/trim_table.spice):
+
+.. list-table::
+   :header-rows: 1
+
+   * - process_index
+     - Process corner
+     - Code
+   * - 0
+     - tt
+     - 4
+   * - 1
+     - ss, passives high
+     - 3
+   * - 2
+     - ff, passives low
+     - 1
+   * - 3
+     - ff, passives high
+     - 2
+   * - 4
+     - ss, passives low
+     - 1
+
+Two codes are not the best of their 27 C search: ss with low passives takes
+code 1 to keep 100 mV on the auxiliary tail at -40 C and 1.62 V, and ff with
+high passives takes code 2 to keep S21 above 10 dB at 85 C and 1.62 V. The
+trim_table row gives the IIP3 lost against the best code.
+
+Lumped parts
+------------
+
+The amplifier was designed with these parts around the core. Inductors and
+the input series capacitors are lumped models with the Q given at 2.1 GHz;
+MIM capacitors and poly resistors are the kit's devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Value
+     - Q or device
+   * - Cb (each input)
+     - 3.9 pF
+     - Q 50
+   * - Lg (each gate)
+     - 12.85 nH
+     - Q 30
+   * - CE (gate to source, each side)
+     - 13 x 13 um MIM
+     - sky130_fd_pr__cap_mim_m3_1
+   * - Ls (each source)
+     - 1.3 nH
+     - Q 10
+   * - Ld (drains, centre tap to vdd)
+     - 30 nH a side, coupling 0.9
+     - Q 10 in the differential mode
+   * - Lo (each output)
+     - 11.5 nH
+     - Q 10
+   * - Cd (each drain)
+     - 10.25 x 10.25 um MIM
+     - sky130_fd_pr__cap_mim_m3_1
+   * - Tail damping
+     - 8 x 1.5 um poly in series with a 170 x 170 um MIM
+     - res_high_po, cap_mim_m3_1
+   * - Cascode-gate filter
+     - 1 x 30 um poly, 20 x 20 um MIM
+     - res_high_po, cap_mim_m3_1
+   * - Supply decoupling
+     - 60 x 0.5 um poly in series with a 100 x 100 um MIM
+     - res_high_po, cap_mim_m3_1
+
+Layout
+------
+
+The core is drawn by layout/lna_core.py and measures 81.65 by 85.50 um
+(6981 um²). The pairs are interdigitated with dummies at the row ends, the
+mirrors interleave their reference and output fingers, every row is
+mirror-symmetric about the centre line with P and N exchanged, and a
+substrate ring and tap rails tie the cell to vss.
+
+.. image:: layout.png
+
+Behavioural model
+-----------------
+
+model/lna_core.va is a drop-in for lna_core with the same ports, compiled by
+OpenVAF (``make model``). Each device is an EKV law taken from its source,
+with a linear body term, DIBL, channel-length modulation and mobility loss,
+so each pair is limited by its own tail current. The auxiliary pair's current
+depends on its drain voltage as well as its gate. The capacitances are the
+2.1 GHz capacitance matrix of the extracted core at its bias, kept whole
+because Cdg and Cgd differ. The model bench fits the laws and the matrix at
+its corner from DC sweeps and an AC run of the extracted core, then runs the
+-25 dBm two-tone on the model and on the transistors. Use the model card that
+the bench writes (lna_core_fit.model in its run folder) with an ``N`` instance
+in place of the core.
+
+Not verified
+------------
+
+- The sf and fs MOS corners are not in CI. The crossings at tt and ff with
+  1.62 V and 85 C, sf and fs at 1.8 V and ss at 1.98 V and -40 C were run
+  outside CI on an earlier commit of the extracted core (Crossings outside
+  CI).
+- The bias cells, the gate bias and the parts outside the core are not drawn.
+  Their wiring and the core's gate resistance (about 17 ohm a side for M1, an
+  estimate in the layout script) are not in the extraction, which is C only.
+- The inductors are lumped models with an assumed Q, not extracted spirals.
+- S11 keeps 0.76 dB of margin at ff with high passives, 85 C and 1.62 V, and
+  S21 0.91 dB at tt.
+- The model's capacitances are linear at the bias, and it is checked against
+  the transistors at the -25 dBm two-tone point only. At ff_hot it reads the
+  IIP3 1.17 dB low, the least margin of the five corners.
+- Mismatch is run at tt only (30 fixed seeds), on the CMRR row.

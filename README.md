@@ -26,7 +26,7 @@ apd_lna is a 2.1 GHz fully differential low-noise amplifier for the receive path
 
 ## Results
 
-The core lna_core is simulated from its extracted layout (C only, by Magic through signoff). The gate bias, the two bias cells and the lumped parts are schematics. signoff prints such rows as "on the schematic", because part of the circuit is still schematic. The figures come from `.ci/run` on a clean clone of commit a6d0735 (2026-12-23 12:39 UTC, `signoff run signoff/apd_lna.toml` and `signoff run signoff/crossings.toml`; the first ended SIGNOFF OPEN with its open rows in `signoff/pending`, the second SIGNOFF PASS). The locked corners are tt (1.8 V, 27 C), ss with high passives at 1.62 V and ff with low passives at 1.98 V, each at -40 and 85 C. The crossings are ff with high passives (-40 C at 1.98 V, 85 C at 1.62 V) and ss with low passives (-40 C at 1.62 and at 1.98 V).
+The datasheet (`doc/datasheet.rst`) gives every row at every corner and crossing. The core lna_core is simulated from its extracted layout (C only, by Magic through signoff). The gate bias, the two bias cells and the lumped parts are schematics. signoff prints such rows as "on the schematic", because part of the circuit is still schematic. The figures come from `.ci/run` on a clean clone of commit 1ffd6ef (finished 2026-12-23 17:06 UTC, `signoff run signoff/apd_lna.toml` and `signoff run signoff/crossings.toml`; the first ended SIGNOFF OPEN with its open row in `signoff/pending`, the second SIGNOFF PASS). The locked corners are tt (1.8 V, 27 C), ss with high passives at 1.62 V and ff with low passives at 1.98 V, each at -40 and 85 C. The crossings are ff with high passives (-40 C at 1.98 V, 85 C at 1.62 V) and ss with low passives (-40 C at 1.62 and at 1.98 V).
 
 | Row | Limit | tt | Worst locked corner | Worst crossing |
 |---|---|---|---|---|
@@ -45,6 +45,8 @@ The core lna_core is simulated from its extracted layout (C only, by Magic throu
 | Auxiliary tail change from 1.62 to 1.98 V (project row) | at most 10 % | 5.2 % | 8.6 % (ss_cold) | 8.0 % (sslo_cold) |
 | Trim table loss against the best code (project row) | at most 1 dB | 0 dB | 0.32 dB (ff_hot) | 0.95 dB (ffhi_cold) |
 | IM3 slope, -35 to -25 dBm (project row) | 2.5 to 3.5 | 3.10 | 1.57 (ff_cold, missed) | |
+| Model IIP3 less transistor IIP3 | -1.5 to 1.5 dB | -0.20 dB | -1.17 dB (ff_hot) | |
+| Fitted auxiliary mirror ratio (project row) | 3.4 to 4.6 | 3.94 | 3.62 (ss_cold) | |
 
 At tt the IIP3 gain holds from -45 to -25 dBm a tone (6.6 to 7.0 dB, IIP3 +2.8 to +3.0 dBm) and falls to 4.3 dB at -20 dBm, on the extracted core (`doc/level_sweep.rst`, `make sweep` at commit 5a1a6ae). The auxiliary part of each IM3 product shrinks with level as the auxiliary pair compresses. At the fast corners it starts further from the main part, so the IM3 slope row is open at ff_hot (2.43) and ff_cold (1.57). Every unmet row is listed, with its reason, in `signoff/pending`, which CI prints.
 
