@@ -302,8 +302,9 @@ cancelled at -25 dBm.
 The model's level sweep at every corner (Sweeps on the behavioural core, make
 model-sweep at 229e057) shows how far the other corners are from tt. At
 -45 dBm the linearizer gains 5.9 dB at tt but only 2.1 dB at ss_hot and
-ss_cold, 0.7 dB at ff_hot and 0.1 dB at ff_cold, and at ff_hot and ff_cold it
-gains 2.5 to 3.4 dB only from -27 to -20 dBm. The trim table's code is chosen
+ss_cold, 0.7 dB at ff_hot and 0.1 dB at ff_cold. At ff_hot it gains 2.5 to
+3.4 dB only from -27 to -20 dBm, and at ff_cold 2.7 dB only at -27 and
+-25 dBm. The trim table's code is chosen
 at the test level, so at the corners other than tt it buys IIP3 at -25 dBm,
 not at small signal. A code chosen for small signal would be another table;
 it was not tried.
