@@ -50,6 +50,16 @@ The datasheet (`doc/datasheet.rst`) gives every row at every corner and crossing
 
 At tt the IIP3 gain holds from -45 to -25 dBm a tone (6.6 to 7.0 dB, IIP3 +2.8 to +3.0 dBm) and falls to 4.3 dB at -20 dBm, on the extracted core (`doc/level_sweep.rst`, `make sweep` at commit 5a1a6ae). The auxiliary part of each IM3 product shrinks with level as the auxiliary pair compresses. At the fast corners it starts further from the main part, so the IM3 slope row is open at ff_hot (2.43) and ff_cold (1.57). Every unmet row is listed, with its reason, in `signoff/pending`, which CI prints.
 
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/`, applied by signoff to a copy of the project, and each must be caught. The results are from the same `.ci/run` at 1ffd6ef.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| Auxiliary drains crossed, in the schematic and the layout | aux_crossed.patch | iip3_gain: 0.49 dB at tt (at least 6) |
+| Auxiliary tail output 72 fingers instead of 96, in both views | aux_mirror_short.patch | aux_mirror_ratio of the fitted model: 2.71 at ss_cold (3.4 to 4.6) |
+| Auxiliary drains swapped in the layout alone | layout_aux_drain_swap.patch | LVS of signoff/lna_core.toml |
+
 ## Operating limits
 
 You can terminate the common mode of the input and of the output with any passive impedance: the common-mode two-port has a mu factor of 1 or more from 0.1 to 10 GHz at every corner and crossing, so no passive termination makes it oscillate. The benches tried 25 ohm at both sides and an open output common mode, and the function bench adds a 50 mV common-mode step at its input. The drain inductor must be one centre-tapped spiral with a coupling of about 0.9 between its halves. On the schematic, a coupling of 0.7 lowered the IIP3 gain at tt from 7.6 to 6.3 dB (design notes).
