@@ -1,8 +1,11 @@
 """Single-tone compression at tt, extracted core"""
 
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -25,8 +28,17 @@ FINE_STEP = 0.5
 SETTLE = 90e-9
 WINDOW = 10e-9
 STEP = 2e-12
-SHORT_SETTLE = 20e-9
-LONG_SETTLE = 190e-9
+# Tighten reltol from the default 1e-3 to 1e-5. At 1e-3 the cascode gate, which
+# has no DC path but its 30 um poly resistor, collects integration error near
+# compression and sits 40 mV above vdd, and the gain at -10.5 dBm reads 0.2 dB high.
+RELTOL = 1e-5
+CHECKS = (
+    ("short", "20 ns settle", 20e-9, STEP, RELTOL),
+    ("long", "190 ns settle", 190e-9, STEP, RELTOL),
+    ("halfstep", "half step", SETTLE, STEP / 2, RELTOL),
+    ("tight", "reltol 1e-6", SETTLE, STEP, 1e-6),
+    ("default", "reltol 1e-3 (ngspice default)", SETTLE, STEP, 1e-3),
+)
 WORKERS = 3
 RUN_FOLDER = ROOT / "build/compression"
 
@@ -54,11 +66,13 @@ Rsn en inn 50
 Xdut inp inn outp outn vdd vss trim0 trim1 trim2 aux_en lna_top
 Rload outp outn 100
 
+.options reltol={reltol}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save outp outn
+save outp outn vdd xdut.vcas
 
 * small-signal gain at the tone
 ac lin 1 {frequency} {frequency}
@@ -68,44 +82,50 @@ wrdata compression_ac.dat gain
 * settle, then the analysed window
 tran {step} {stop} 0 {step}
 let vout = v(outp) - v(outn)
-wrdata compression_tran.dat vout
+let vcas_offset = v(xdut.vcas) - v(vdd)
+wrdata compression_tran.dat vout vcas_offset
 .endc
 .end
 """
 
 
-def compression_deck(core, header, pin, settle=SETTLE, window=WINDOW, step=STEP):
+def compression_deck(core, header, pin, settle=SETTLE, window=WINDOW, step=STEP, reltol=RELTOL):
     """Deck of one input level.
 
     core is the text that defines lna_core (an .include of the extraction or
     of a model), header the lines that set the library, corner, temperature,
     supply and process_index. The bias cells stay schematic.
     """
-    body = BODY.format(pin=pin, frequency=f"{FREQUENCY:.6g}", step=f"{step:.6g}", stop=f"{settle + window:.6g}")
+    body = BODY.format(pin=pin, frequency=f"{FREQUENCY:.6g}", step=f"{step:.6g}",
+                       stop=f"{settle + window:.6g}", reltol=f"{reltol:g}")
     lines = [f"single-tone compression at {pin} dBm", *header, core, *project_includes(), "", body]
     return "\n".join(lines)
 
 
 def simulate(job):
     """Output power, gain and settling of one level, or the reason there are none."""
-    pin, folder, settle, step = job
+    pin, folder, settle, step, reltol = job
     try:
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(compression_deck(extracted_core(), typical_header(), pin, settle, WINDOW, step))
+        (folder / "run.sp").write_text(
+            compression_deck(extracted_core(), typical_header(), pin, settle, WINDOW, step, reltol))
         # Allow ten times the longest run seen; the step count fixes the work.
-        code = run_deck(folder, timeout=3000)
+        code = run_deck(folder, timeout=6000)
         if code != 0:
             raise RunError(f"ngspice exited with {code}, see {folder}/run.log")
         tran = read_table(folder / "compression_tran.dat")
         time, vout = tran.scale, tran.real_column("vout")
         pout = fundamental_dbm(time, vout, FREQUENCY, WINDOW)
         earlier = fundamental_dbm(time, vout, FREQUENCY, WINDOW, end=time[-1] - WINDOW)
+        inside = time >= time[-1] - WINDOW
+        vcas_offset = float(np.mean(tran.real_column("vcas_offset")[inside]))
         small_signal = transducer_gains(folder / "compression_ac.dat", (FREQUENCY,), 100.0, 100.0)[FREQUENCY]
-    except (RunError, MeasureError, OSError) as error:
+    except (RunError, MeasureError, OSError, subprocess.TimeoutExpired) as error:
         print(f"compression: {pin} dBm FAILED: {error}", file=sys.stderr)
         return {"pin": pin, "error": f"{type(error).__name__}: {error}"}
     print(f"compression: {pin} dBm, gain {pout - pin:.3f} dB ({folder.name})", file=sys.stderr)
-    return {"pin": pin, "pout": pout, "gain": pout - pin, "drift": pout - earlier, "ac_gain": small_signal}
+    return {"pin": pin, "pout": pout, "gain": pout - pin, "drift": pout - earlier,
+            "vcas_mv": 1e3 * vcas_offset, "ac_gain": small_signal}
 
 
 def fine_levels(results):
@@ -132,23 +152,24 @@ def main():
     except RunError as error:
         sys.exit(f"compression: {error}")
     RUN_FOLDER.mkdir(parents=True, exist_ok=True)
+    name = run_name("compression", Path(__file__).relative_to(ROOT))
     print(f"compression: runs in {RUN_FOLDER}", file=sys.stderr)
 
-    # coarse sweep, then finer steps around compression
     with ThreadPoolExecutor(WORKERS) as pool:
-        def sweep(levels, tag, settle=SETTLE, step=STEP):
-            jobs = [(pin, RUN_FOLDER / f"{tag}_{pin:+g}", settle, step) for pin in levels]
+        def sweep(levels, tag, settle=SETTLE, step=STEP, reltol=RELTOL):
+            jobs = [(pin, RUN_FOLDER / f"{tag}_{pin:+g}", settle, step, reltol) for pin in levels]
             return list(pool.map(simulate, jobs))
 
+        # coarse sweep, then finer steps around compression
         results = sweep(COARSE_LEVELS, "sweep")
-        if any("error" in result for result in results):
-            failed = [result for result in results if "error" in result]
+        failed = [result for result in results if "error" in result]
+        if failed:
             sys.exit(f"compression: {len(failed)} coarse levels failed, first {failed[0]['pin']} dBm: {failed[0]['error']}")
         results = sorted(results + sweep(fine_levels(results), "sweep"), key=lambda result: result["pin"])
         failed = [result for result in results if "error" in result]
         measured = [result for result in results if "error" not in result]
 
-        # figures
+        # compression point
         levels = [result["pin"] for result in measured]
         gains = [result["gain"] for result in measured]
         reference = gains[0]
@@ -158,19 +179,14 @@ def main():
             p1db = None
             failed.append({"pin": "P1dB", "error": str(error)})
 
-        # settling and step checks around compression and at the top
+        # settling, step and tolerance checks near compression and at the top
         nearest = min(levels, key=lambda level: abs(level - p1db)) if p1db is not None else levels[-1]
         check_levels = sorted({nearest, levels[-1]})
-        checks = [
-            sweep(check_levels, "short", settle=SHORT_SETTLE),
-            sweep(check_levels, "long", settle=LONG_SETTLE),
-            sweep(check_levels, "halfstep", step=STEP / 2),
-        ]
-    name = run_name("compression", Path(__file__).relative_to(ROOT))
-    failed += [result for check in checks for result in check if "error" in result]
+        checks = [(label, sweep(check_levels, tag, settle, step, reltol)) for tag, label, settle, step, reltol in CHECKS]
+    failed += [result for _, check in checks for result in check if "error" in result]
 
-    # write the tables
-    ac_gain = measured[0]["ac_gain"]
+    # summary
+    standard = {result["pin"]: result for result in measured}
     lines = [
         ".. Generated by doc/compression.py (make compression); do not edit by hand.",
         "",
@@ -180,9 +196,9 @@ def main():
         f"One tone at {FREQUENCY / 1e9:g} GHz drives the 100 ohm differential input, and the output is",
         "the fundamental in a 100 ohm differential load. The core is the extracted layout",
         "(C only), the bias cells and lumped parts are schematics, and the corner is tt",
-        "at 27 C and 1.8 V with the trim code from the table.",
-        f"Each level is a transient of {SETTLE * 1e9:g} ns to settle and {WINDOW * 1e9:g} ns to analyse at a",
-        f"step of {STEP * 1e12:g} ps. The gain is the output power over the available input power.",
+        "at 27 C and 1.8 V with the trim code from the table. Each level is a transient",
+        f"of {SETTLE * 1e9:g} ns to settle and {WINDOW * 1e9:g} ns to analyse, at a step of {STEP * 1e12:g} ps with reltol {RELTOL:g}.",
+        "The gain is the output power over the available input power.",
         "",
         f"Run: {name}.",
         "",
@@ -194,7 +210,7 @@ def main():
         f"   * - Small-signal gain at {levels[0]:g} dBm",
         f"     - {reference:.2f} dB",
         "   * - Small-signal gain from the AC analysis",
-        f"     - {ac_gain:.2f} dB",
+        f"     - {measured[0]['ac_gain']:.2f} dB",
         "   * - Input P1dB",
         f"     - {p1db:+.2f} dBm" if p1db is not None else "     - not reached",
         "   * - Output P1dB",
@@ -220,30 +236,38 @@ def main():
             f"     - {result['gain']:.3f}",
             f"     - {result['drift']:+.3f}",
         ]
+
+    # checks
     lines += [
         "",
         "Checks",
         "------",
         "",
-        "The level nearest the input P1dB and the highest level were run again with",
-        f"{SHORT_SETTLE * 1e9:g} ns and {LONG_SETTLE * 1e9:g} ns to settle, and at half the step. The table gives",
-        "each gain less that of the standard run.",
+        "The level nearest the input P1dB and the highest level were run again with one",
+        "setting changed at a time. The difference is the gain less that of the",
+        "standard run. The cascode gate (vcas) has no DC path but its poly resistor",
+        "from vdd, so its average must equal that of vdd. An offset shows integration",
+        "error, which the default reltol lets build up near compression.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
         "",
         "   * - Input (dBm)",
-        f"     - Gain, {SETTLE * 1e9:g} ns settle (dB)",
-        f"     - {SHORT_SETTLE * 1e9:g} ns settle (dB)",
-        f"     - {LONG_SETTLE * 1e9:g} ns settle (dB)",
-        f"     - {STEP / 2 * 1e12:g} ps step (dB)",
+        "     - Setting",
+        "     - Gain (dB)",
+        "     - Difference (dB)",
+        "     - vcas less vdd (mV)",
     ]
-    standard = {result["pin"]: result for result in measured}
     for index, level in enumerate(check_levels):
-        lines += [f"   * - {level:g}", f"     - {standard[level]['gain']:.3f}"]
-        for check in checks:
+        base = standard[level]
+        lines += [f"   * - {level:g}", "     - standard", f"     - {base['gain']:.3f}", "     -", f"     - {base['vcas_mv']:+.2f}"]
+        for label, check in checks:
             result = check[index]
-            lines.append("     - failed" if "error" in result else f"     - {result['gain'] - standard[level]['gain']:+.3f}")
+            lines += [f"   * - {level:g}", f"     - {label}"]
+            if "error" in result:
+                lines += ["     - failed"] * 3
+                continue
+            lines += [f"     - {result['gain']:.3f}", f"     - {result['gain'] - base['gain']:+.3f}", f"     - {result['vcas_mv']:+.2f}"]
     if failed:
         lines += ["", "These runs failed to simulate or to measure:", ""]
         lines += [f"- {result['pin']}: {result['error']}" for result in failed]
@@ -252,16 +276,16 @@ def main():
     # plot gain and output power against input power
     figure, gain_axis = plot.subplots(figsize=(6, 4.2), dpi=100)
     power_axis = gain_axis.twinx()
-    gain_axis.plot(levels, gains, "k-", marker="o", markersize=3, label="gain")
-    power_axis.plot(levels, [result["pout"] for result in measured], "b--", label="output power")
+    gain_axis.plot(levels, gains, "k-", marker="o", markersize=3)
+    power_axis.plot(levels, [result["pout"] for result in measured], "b--")
     if p1db is not None:
         gain_axis.axhline(reference - 1.0, color="r", linewidth=0.8)
         gain_axis.axvline(p1db, color="r", linewidth=0.8)
-        gain_axis.annotate(f"input P1dB {p1db:+.1f} dBm", (p1db, reference - 1.0),
+        gain_axis.annotate(f"input P1dB {p1db:+.2f} dBm", (p1db, reference - 1.0),
                            xytext=(-110, -30), textcoords="offset points", fontsize=8, color="r")
     gain_axis.set_xlabel("input power (dBm)")
-    gain_axis.set_ylabel("gain (dB)")
-    power_axis.set_ylabel("output power (dBm)", color="b")
+    gain_axis.set_ylabel("gain (dB), solid")
+    power_axis.set_ylabel("output power (dBm), dashed", color="b")
     gain_axis.set_title(f"apd_lna single-tone compression at {FREQUENCY / 1e9:g} GHz, extracted core, tt", fontsize=10)
     gain_axis.grid(True, alpha=0.3)
     figure.text(0.01, 0.01, name, fontsize=6)

@@ -23,16 +23,26 @@ from measure.wrdata import MeasureError, read_table  # noqa: E402
 PIN = -25
 F1, F2 = 2.05e9, 2.15e9
 WINDOW = 20e-9
-RUNS = (("standard", 30e-9, 2e-12), ("settled", 200e-9, 2e-12), ("half step", 200e-9, 1e-12))
+DEFAULT_RELTOL = 1e-3
+TIGHT_RELTOL = 1e-5
+RUNS = (
+    ("standard", 30e-9, 2e-12, DEFAULT_RELTOL),
+    ("settled", 200e-9, 2e-12, DEFAULT_RELTOL),
+    ("half step", 200e-9, 1e-12, DEFAULT_RELTOL),
+    ("standard tight", 30e-9, 2e-12, TIGHT_RELTOL),
+    ("settled tight", 200e-9, 2e-12, TIGHT_RELTOL),
+)
+WORKERS = 3
 WINDOW_ENDS = (30e-9, 40e-9, 50e-9, 60e-9, 80e-9, 100e-9, 150e-9, 200e-9)
 RUN_FOLDER = ROOT / "build/settled_iip3"
 
 
-def deck(stop, step):
+def deck(stop, step, reltol):
     """The twotone bench at PIN alone, stopped at stop."""
     body = bench_body("twotone.sp")
     body = re.sub(r"^\.param pin = .*$", f".param pin = {PIN}", body, flags=re.M)
-    body = substitute(body, ".control\n", ".control\nset num_threads=1\n", "deck")
+    options = "" if reltol == DEFAULT_RELTOL else f".options reltol={reltol:g}\n"
+    body = substitute(body, ".control\n", f"{options}.control\nset num_threads=1\n", "deck")
 
     # drop the lower level, which only the slope needs
     start = body.find("* lower level for the IM3 slope")
@@ -41,6 +51,8 @@ def deck(stop, step):
         raise RunError("deck: the twotone bench no longer has its lower-level section before .endc")
     body = body[:start] + body[end:]
     body = substitute(body, "tran 2p 30n 0 2p\n", f"tran {step:.6g} {stop:.6g} 0 {step:.6g}\n", "deck")
+    body = substitute(body, "wrdata twotone_tran.dat vout\n",
+                      "let vcas_offset = v(xdut.vcas) - v(vdd)\nwrdata twotone_tran.dat vout vcas_offset\n", "deck")
     return "\n".join([f"settled two-tone IIP3, {stop * 1e9:g} ns", *typical_header(), extracted_core(), body])
 
 
@@ -57,11 +69,11 @@ def figures_at(tran, ac_path, end):
 
 
 def simulate(job):
-    label, stop, step = job
+    label, stop, step, reltol = job
     folder = RUN_FOLDER / label.replace(" ", "_")
     try:
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(deck(stop, step))
+        (folder / "run.sp").write_text(deck(stop, step, reltol))
         # Allow ten times the longest run seen; the step count fixes the work.
         code = run_deck(folder, timeout=6000)
         if code != 0:
@@ -72,11 +84,13 @@ def simulate(job):
             raise RunError(f"the record ends at {tran.scale[-1] * 1e9:.4g} ns, not {stop * 1e9:g} ns")
         ends = [end for end in WINDOW_ENDS if end <= stop * (1 + 1e-9)]
         history = {end: figures_at(tran, folder / "twotone_ac.dat", end) for end in ends}
+        inside = tran.scale >= tran.scale[-1] - WINDOW
+        vcas_mv = 1e3 * float(tran.real_column("vcas_offset")[inside].mean())
     except (RunError, MeasureError, OSError) as error:
         print(f"settled: {label} FAILED: {error}", file=sys.stderr)
         return {"error": f"{type(error).__name__}: {error}"}
     print(f"settled: {label} done, IIP3 {figures['iip3_dbm']:+.3f} dBm", file=sys.stderr)
-    return {"figures": figures, "history": history}
+    return {"figures": figures, "history": history, "vcas_mv": vcas_mv}
 
 
 def main():
@@ -85,12 +99,12 @@ def main():
     except RunError as error:
         sys.exit(f"settled: {error}")
 
-    # run the three lengths side by side
+    # run the lengths, steps and tolerances, three at a time
     RUN_FOLDER.mkdir(parents=True, exist_ok=True)
-    print(f"settled: {len(RUNS)} runs in {RUN_FOLDER}", file=sys.stderr)
-    with ThreadPoolExecutor(len(RUNS)) as pool:
-        results = dict(zip((label for label, _, _ in RUNS), pool.map(simulate, RUNS)))
     name = run_name("settled", Path(__file__).relative_to(ROOT))
+    print(f"settled: {len(RUNS)} runs in {RUN_FOLDER}", file=sys.stderr)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = dict(zip((label for label, *_ in RUNS), pool.map(simulate, RUNS)))
     failed = {label: result["error"] for label, result in results.items() if "error" in result}
 
     # write the tables
@@ -104,8 +118,9 @@ def main():
         f"at {F1 / 1e9:g} and {F2 / 1e9:g} GHz. Rectification of the tones moves the bias nodes for",
         "longer than that, so the 30 ns figure is not the steady-state one. The table",
         "gives the twotone bench run for 30 ns and for 200 ns, each analysed over its",
-        f"last {WINDOW * 1e9:g} ns as the twotone measurement does. The extra run at half the step checks",
-        "the time step. The core is the extracted layout (C only), the bias cells and",
+        f"last {WINDOW * 1e9:g} ns as the twotone measurement does. The run at half the step",
+        f"and the runs at reltol {TIGHT_RELTOL:g} (ngspice's default is {DEFAULT_RELTOL:g}) check the numerics.",
+        "The core is the extracted layout (C only), the bias cells and",
         "lumped parts are schematics, and the corner is tt at 27 C and 1.8 V with the",
         "trim code from the table.",
         "",
@@ -116,16 +131,18 @@ def main():
         "",
         "   * - Stop time (ns)",
         "     - Step (ps)",
+        "     - reltol",
         "     - IIP3 (dBm)",
         "     - Tone gain (dB)",
         "     - Low IM3 (dBc)",
         "     - High IM3 (dBc)",
+        "     - vcas less vdd (mV)",
     ]
-    for label, stop, step in RUNS:
+    for label, stop, step, reltol in RUNS:
         result = results[label]
-        lines += [f"   * - {stop * 1e9:g}", f"     - {step * 1e12:g}"]
+        lines += [f"   * - {stop * 1e9:g}", f"     - {step * 1e12:g}", f"     - {reltol:g}"]
         if "error" in result:
-            lines += ["     - failed"] * 4
+            lines += ["     - failed"] * 5
             continue
         figures = result["figures"]
         lines += [
@@ -133,15 +150,25 @@ def main():
             f"     - {figures['tone_gain_db']:.2f}",
             f"     - {figures['im3_low_dbc']:.1f}",
             f"     - {figures['im3_high_dbc']:.1f}",
+            f"     - {result['vcas_mv']:+.2f}",
         ]
 
     # state the differences
     if not failed:
-        standard, settled, halved = (results[label]["figures"]["iip3_dbm"] for label, _, _ in RUNS)
+        iip3 = {label: results[label]["figures"]["iip3_dbm"] for label, *_ in RUNS}
+
+        def compare(first, second):
+            difference = iip3[first] - iip3[second]
+            return f"{abs(difference):.2f} dB {'above' if difference > 0 else 'below'}"
+
         lines += [
             "",
-            f"The settled IIP3 is {settled - standard:+.2f} dB from the 30 ns figure. Halving the step",
-            f"changes the settled IIP3 by {halved - settled:+.3f} dB.",
+            f"At the default reltol the 200 ns IIP3 is {compare('settled', 'standard')} the 30 ns figure, and",
+            f"halving the step changes it by {iip3['half step'] - iip3['settled']:+.3f} dB. At reltol {TIGHT_RELTOL:g} the 200 ns IIP3 is",
+            f"{compare('settled tight', 'standard tight')} the 30 ns figure, and {compare('settled tight', 'settled')} the 200 ns figure at the",
+            "default reltol. The cascode gate (vcas) has no DC path but its poly resistor",
+            "from vdd, so its average must equal that of vdd. An offset in the last column",
+            "shows integration error that the tolerance lets build up.",
         ]
 
     # settling of the long run, window by window
@@ -152,7 +179,8 @@ def main():
             "Settling",
             "--------",
             "",
-            f"The 200 ns run at 2 ps, analysed over the {WINDOW * 1e9:g} ns window that ends at each time:",
+            f"This is the 200 ns run at 2 ps, analysed over the {WINDOW * 1e9:g} ns window that ends at each time.",
+            "The window that ends at 30 ns is the standard run's.",
             "",
             ".. list-table::",
             "   :header-rows: 1",
