@@ -144,9 +144,10 @@ parentheses of that document). For a budget at small signal, take the model's
 -45 dBm column, which reads about 0.8 dB low at tt.
 
 The 30 ns two-tone run of the specification is not settled. At tt the IIP3 is
-+2.99 dBm at 30 ns and +3.16 dBm at 200 ns (extracted core, Settled two-tone
-IIP3, make settled at 8337e42), so the settled figure meets the stretch goal
-of +3 dBm that the 30 ns figure misses by 0.01 dB.
++2.99 dBm at 30 ns and +3.16 dBm at 200 ns, and +3.18 dBm at 200 ns with
+reltol 1e-5 (extracted core, Settled two-tone IIP3, make settled at 5c81181),
+so the settled figure meets the stretch goal of +3 dBm that the 30 ns figure
+misses by 0.01 dB.
 
 Typical curves
 --------------
@@ -169,8 +170,9 @@ core (Sweeps on the behavioural core):
 .. image:: model_sweep.png
 
 Single-tone compression at tt on the extracted core gives an input P1dB of
--10.75 dBm and an output P1dB of -0.84 dBm (Single-tone compression, make
-compression at 8337e42):
+-11.25 dBm and an output P1dB of -1.34 dBm (Single-tone compression, make
+compression at 5c81181, reltol 1e-5), where the model gives -11.16 dBm
+(Sweeps on the behavioural core). The transistors' curve at tt:
 
 .. image:: compression.png
 
@@ -314,3 +316,8 @@ Not verified
   the transistors at the -25 dBm two-tone point only. At ff_hot it reads the
   IIP3 1.17 dB low, the least margin of the five corners.
 - Mismatch is run at tt only (30 fixed seeds), on the CMRR row.
+- The model's compression runs (make model-sweep at 229e057) used ngspice's
+  default reltol of 1e-3. On the transistors that tolerance lets the cascode
+  gate drift above vdd near compression and reads the gain there about
+  0.2 dB high (Single-tone compression), so the model's P1dB figures may read
+  a little high.

@@ -221,7 +221,7 @@ are hand estimates; those in D1 to D9 and E1 to E4 are schematic runs.
        figure is given beside it in the datasheet.
      - iip3 row (30 ns); ``make settled`` on the extracted core at tt gives
        +2.99 dBm at 30 ns and +3.16 dBm at 200 ns, with the same figure at
-       half the step (Settled two-tone IIP3, make settled at 8337e42)
+       half the step (Settled two-tone IIP3, make settled at 5c81181)
    * - E1
      - A tap resistor carries the whole drain current, and at ss with low
        passives, -40 C and 1.62 V only 10 ohm fits.
