@@ -170,10 +170,6 @@ def ac_deck(header, probe, bias):
     return "\n".join(lines) + "\n"
 
 
-def offsets(centre, steps):
-    return [centre + step for step in steps]
-
-
 def sweep_plan(bias):
     """Each device group: held nodes, the swept gate and the currents to save."""
     drains = [step / 10.0 for step in range(-5, 6)]
