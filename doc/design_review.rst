@@ -212,7 +212,8 @@ are hand estimates; those in D1 to D9 and E1 to E4 are schematic runs.
      - minor
      - None, because the specification sets the 30 ns run. The settled
        figure is given beside it in the datasheet.
-     - iip3 row (30 ns)
+     - iip3 row (30 ns), and Settled two-tone IIP3 for the 200 ns figure on
+       the extracted core (0.17 dB above, make settled at 5c81181)
    * - E1
      - A tap resistor carries the whole drain current, and at ss with low
        passives, -40 C and 1.62 V only 10 ohm fits.

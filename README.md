@@ -52,7 +52,9 @@ At tt the IIP3 gain holds from -45 to -25 dBm a tone (6.6 to 7.0 dB, IIP3 +2.8 t
 
 You can terminate the common mode of the input and of the output with any passive impedance: the common-mode two-port has a mu factor of 1 or more from 0.1 to 10 GHz at every corner and crossing, so no passive termination makes it oscillate. The benches tried 25 ohm at both sides and an open output common mode, and the function bench adds a 50 mV common-mode step at its input. The drain inductor must be one centre-tapped spiral with a coupling of about 0.9 between its halves. On the schematic, a coupling of 0.7 lowered the IIP3 gain at tt from 7.6 to 6.3 dB (design notes).
 
-The IIP3 at -25 dBm a tone is not the small-signal IIP3. Use the level sweep when you budget a receiver for weaker signals. The 30 ns two-tone run that the specification sets is not settled, and it reads IIP3 about 0.3 dB low.
+The IIP3 at -25 dBm a tone is not the small-signal IIP3. Use the level sweep when you budget a receiver for weaker signals. The 30 ns two-tone run that the specification sets is not settled. At tt on the extracted core it gives +2.99 dBm, and the same bench run for 200 ns gives +3.16 dBm (+3.18 dBm at reltol 1e-5), so the 30 ns figure is 0.17 dB low (Settled two-tone IIP3, `make settled` at 5c81181).
+
+A single tone at 2.1 GHz compresses the gain by 1 dB at an input of -11.25 dBm (output -1.34 dBm) at tt on the extracted core, from a small-signal gain of 10.91 dB (Single-tone compression, `make compression` at 5c81181). Near compression, ngspice's default reltol of 1e-3 lets integration error lift the cascode gate by about 30 mV and reads the gain 0.13 dB high, so run large-signal benches of your own at reltol 1e-5.
 
 The trim code is chosen per process corner at 27 C and 1.8 V and held over supply and temperature (`spice/trim_table.spice`). The table holds codes 4, 3, 1, 2 and 1 for process_index 0 to 4 (tt, ss with high passives, ff with low passives, ff with high passives, ss with low passives).
 
@@ -80,7 +82,7 @@ This passes the tests of the measurement code:
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`make layout` draws the core into `build/gds/`. `make signoff` runs the whole sign-off of the three configurations (the drawn core alone, the locked corners and the crossings), and `make sweep` records the two-tone level sweep on the extracted core (`doc/level_sweep.rst` and `doc/level_sweep.png`).
+`make layout` draws the core into `build/gds/`. `make signoff` runs the whole sign-off of the three configurations (the drawn core alone, the locked corners and the crossings), and `make sweep` records the two-tone level sweep on the extracted core (`doc/level_sweep.rst` and `doc/level_sweep.png`). `make touchstone` writes 4-port Touchstone files of the five locked corners into `build/touchstone/`, which are not committed. `make settled` and `make compression` record the settled IIP3 and the single-tone compression at tt.
 
 ## Layout
 
@@ -124,3 +126,6 @@ The project needs ngspice (45), the sky130A kit under `$PDK_ROOT`, Python 3.11 w
 | doc/volterra_analysis.rst | First-cut sizing of the linearizer from the power-series and Volterra analysis |
 | doc/level_sweep.rst | Recorded two-tone level sweep at tt on the extracted core, with each IM3 product split into its main and auxiliary parts |
 | doc/crossings.rst | The shortest bench of each block at the crossings of the supply and temperature ranges, outside CI |
+| doc/touchstone.rst | The Touchstone files of the five locked corners, with gain, match and supply current of each |
+| doc/settled_iip3.rst | The two-tone IIP3 at tt after 30 ns and after 200 ns, with its step and tolerance checks |
+| doc/compression.rst | Single-tone gain compression and input P1dB at tt, with its settling, step and tolerance checks |
