@@ -9,12 +9,12 @@ import klayout.db as db
 # device table
 # name, model, W (um), L (um), fingers
 DEVICES = [
-    ("M1P", "nfet_01v8", 60, 0.15, 12),
-    ("M1N", "nfet_01v8", 60, 0.15, 12),
+    ("M1P", "nfet_01v8", 60, 0.15, 24),
+    ("M1N", "nfet_01v8", 60, 0.15, 24),
     ("M3P", "nfet_01v8_lvt", 280, 0.15, 56),
     ("M3N", "nfet_01v8_lvt", 280, 0.15, 56),
-    ("M2P", "nfet_01v8_lvt", 30, 0.15, 6),
-    ("M2N", "nfet_01v8_lvt", 30, 0.15, 6),
+    ("M2P", "nfet_01v8_lvt", 30, 0.15, 12),
+    ("M2N", "nfet_01v8_lvt", 30, 0.15, 12),
     ("MMR", "nfet_01v8", 8, 0.5, 2),
     ("MMT", "nfet_01v8", 352, 0.5, 88),
     ("MAR", "nfet_01v8", 192, 2, 24),
@@ -22,12 +22,6 @@ DEVICES = [
 ]
 
 CELL = "lna_core"
-
-# Gate resistance. Each finger is contacted at both ends, so a 5 um finger of
-# L = 0.15 um has about 48 ohm/sq * 5 / 0.15 / 12 = 130 ohm, and M1's twelve
-# fingers give about 11 ohm a side. The bars carry two poly contacts a unit at
-# each end, which adds about 150 / 24 = 6 ohm. Extraction is C only and leaves
-# both out.
 
 # layers
 DIFF = (65, 20)
@@ -51,21 +45,32 @@ LVTN = (125, 44)
 # rules and pitches (um)
 GRID = 0.005
 STRIP = 0.28          # source/drain strip between gates
+WIDE_STRIP = 0.62     # drain strip with two contact columns
 CONTACT = 0.17        # licon and mcon
 LICON_PITCH = 0.34
 MCON_PITCH = 0.36
 VIA1_SIZE = 0.15
+VIA1_PITCH = 0.32
 VIA2_SIZE = 0.20
-STRAP = 0.26          # met1 over a strip
+VIA2_PITCH = 0.40
 GAP = 0.27            # diffusion break between islands
 BAR_GAP = 0.25        # diffusion edge to gate bar
 BAR = 0.62            # gate bar height, two rows of poly contacts
 PAD = 0.295           # half height of the li1 and met1 gate pads
-TRACK = 0.42          # met2 gate track
+TRACK = 0.58          # met2 gate track, two via1 cuts high
 TRACK_PITCH = 0.72
-TRUNK = 0.50          # met3 trunk
 RAIL = 0.60           # tap rail height
 ROW_WIDTH_TARGET = 75.0
+
+# kit sheet and contact values, nominal (ohm/sq and ohm a cut)
+POLY_SHEET = 48.2
+MET12_SHEET = 0.125
+MET3_SHEET = 0.047
+LICON_POLY = 152.0
+LICON_DIFF = 185.0
+MCON_CUT = 9.3
+VIA1_CUT = 4.5
+VIA2_CUT = 3.4
 
 
 def snap(value):
@@ -110,60 +115,79 @@ def contact_row(span, pitch, size, margin):
     return [first + i * pitch for i in range(count)]
 
 
+def cut_count(span, pitch, size, enclosure):
+    return max(1, int(math.floor((span - 2 * enclosure - size) / pitch + 1e-9)) + 1)
+
+
+def centred(count, pitch):
+    return [snap((i - (count - 1) / 2) * pitch) for i in range(count)]
+
+
 # finger rows
 
 class Row:
     pass
 
 
-def row_width(units, length):
-    return draw_row(None, units, 0.0, 0.0, 1.0, length, False)
+def strip_width(wide_drain, is_drain):
+    return WIDE_STRIP if wide_drain and is_drain else STRIP
 
 
-def draw_row(canvas, units, x_left, y0, finger, length, lvt):
+def row_width(units, length, wide_drain=False):
+    return draw_row(None, units, 0.0, 0.0, 1.0, length, False, wide_drain=wide_drain)
+
+
+def draw_row(canvas, units, x_left, y0, finger, length, lvt, bar_gap=BAR_GAP, extension=0.0,
+             wide_drain=False):
     """Draw units of two fingers (source, gate, drain, gate, source) in a row.
 
     A unit is (gate, drain, source, dummy). Neighbours that share a source net
-    share the strip; otherwise the diffusion is broken.
+    share the strip; otherwise the diffusion is broken. Each strip records the
+    number of fingers it serves, for the resistance estimates.
     """
     x_left = snap(x_left)
     y1 = snap(y0 + finger)
+    drain = strip_width(wide_drain, True)
     strips = []
     pads = []
     islands = []
     x = x_left
     previous = None
-    for gate, drain, source, dummy in units:
+    for gate, drain_net, source, dummy in units:
         if previous is None or previous[2] != source:
             if previous is not None:
                 islands.append((island_start, x))
                 x = snap(x + GAP)
             island_start = x
-            strips.append([x + STRIP / 2, source, dummy])
+            strips.append([x + STRIP / 2, source, dummy, STRIP, 0])
             x = snap(x + STRIP)
         elif dummy:
             strips[-1][2] = True
+        strips[-1][4] += 1
         first_gate = x
         x = snap(x + length)
-        strips.append([x + STRIP / 2, drain, dummy])
-        x = snap(x + STRIP)
+        strips.append([x + drain / 2, drain_net, dummy, drain, 2])
+        x = snap(x + drain)
         second_gate = x
         x = snap(x + length)
-        strips.append([x + STRIP / 2, source, dummy])
+        strips.append([x + STRIP / 2, source, dummy, STRIP, 1])
         x = snap(x + STRIP)
         pads.append((first_gate, second_gate + length, gate, dummy))
-        previous = (gate, drain, source)
+        previous = (gate, drain_net, source)
     islands.append((island_start, x))
     if canvas is None:
         return x - x_left
 
     row = Row()
     row.x0, row.x1, row.y0, row.y1 = x_left, x, y0, y1
-    row.strips = [(snap(s[0]), s[1], s[2]) for s in strips]
+    row.finger = finger
+    row.extension = extension
+    row.bar_gap = bar_gap
+    row.strips = [(snap(s[0]), s[1], s[2], s[3], s[4]) for s in strips]
     row.pads = pads
     row.length = length
-    bar_low = (snap(y0 - BAR_GAP - BAR), snap(y0 - BAR_GAP))
-    bar_high = (snap(y1 + BAR_GAP), snap(y1 + BAR_GAP + BAR))
+    bar_low = (snap(y0 - bar_gap - BAR), snap(y0 - bar_gap))
+    bar_high = (snap(y1 + bar_gap), snap(y1 + bar_gap + BAR))
     row.pad_y = {"bottom": snap(sum(bar_low) / 2), "top": snap(sum(bar_high) / 2)}
 
     # diffusion and implants
@@ -171,33 +195,44 @@ def draw_row(canvas, units, x_left, y0, finger, length, lvt):
         canvas.box(DIFF, start, y0, end, y1)
     canvas.box(NSDM, x_left - 0.125, y0 - 0.125, x + 0.125, y1 + 0.125)
     if lvt:
-        canvas.box(LVTN, x_left - 0.18, y0 - BAR_GAP, x + 0.18, y1 + BAR_GAP)
+        canvas.box(LVTN, x_left - 0.18, y0 - bar_gap, x + 0.18, y1 + bar_gap)
 
     # source and drain strips
     licon_y = [y0 + c for c in contact_row(finger, LICON_PITCH, CONTACT, 0.06)]
     mcon_y = [y0 + c for c in contact_row(finger, MCON_PITCH, CONTACT, 0.15)]
-    for xc, net, dummy in row.strips:
-        for yc in licon_y:
-            canvas.square(LICON, xc, yc, CONTACT)
-        canvas.box(LI1, xc - 0.085, licon_y[0] - 0.165, xc + 0.085, licon_y[-1] + 0.165)
-        for yc in mcon_y:
-            canvas.square(MCON, xc, yc, CONTACT)
-        canvas.box(MET1, xc - STRAP / 2, y0, xc + STRAP / 2, y1)
+    row.licon_per_column = len(licon_y)
+    row.mcon_per_column = len(mcon_y)
+    for xc, net, dummy, width, _ in row.strips:
+        columns = 2 if width > STRIP else 1
+        offsets_licon = centred(columns, LICON_PITCH)
+        offsets_mcon = centred(columns, MCON_PITCH)
+        for dx in offsets_licon:
+            for yc in licon_y:
+                canvas.square(LICON, xc + dx, yc, CONTACT)
+        half = max(offsets_mcon) + 0.085
+        canvas.box(LI1, xc - half, licon_y[0] - 0.165, xc + half, licon_y[-1] + 0.165)
+        for dx in offsets_mcon:
+            for yc in mcon_y:
+                canvas.square(MCON, xc + dx, yc, CONTACT)
+        canvas.box(MET1, xc - width / 2 + 0.01, y0 - extension, xc + width / 2 - 0.01, y1 + extension)
 
     # gate fingers, bars and pads at both ends
+    row.pad_cuts = []
     for left, right, gate, dummy in pads:
         canvas.box(POLY, left, bar_low[0], left + length, bar_high[1])
         canvas.box(POLY, right - length, bar_low[0], right, bar_high[1])
         width = right - left
+        licon_x = [left + c for c in contact_row(width, LICON_PITCH, CONTACT, 0.08)]
+        mcon_x = [left + c for c in contact_row(width, MCON_PITCH, CONTACT, 0.21)]
+        row.pad_cuts.append((len(licon_x) * 2, len(mcon_x) * 2,
+                             max(0.0, (licon_x[0] - 0.085) - (left + length / 2))))
         for low, high in (bar_low, bar_high):
             yc = snap((low + high) / 2)
             canvas.box(POLY, left, low, right, high)
-            licon_x = [left + c for c in contact_row(width, LICON_PITCH, CONTACT, 0.08)]
             for xc in licon_x:
                 for dy in (-LICON_PITCH / 2, LICON_PITCH / 2):
                     canvas.square(LICON, xc, yc + dy, CONTACT)
             canvas.box(LI1, licon_x[0] - 0.165, yc - PAD, licon_x[-1] + 0.165, yc + PAD)
-            mcon_x = [left + c for c in contact_row(width, MCON_PITCH, CONTACT, 0.21)]
             for xc in mcon_x:
                 for dy in (-MCON_PITCH / 2, MCON_PITCH / 2):
                     canvas.square(MCON, xc, yc + dy, CONTACT)
@@ -236,7 +271,7 @@ def device(name):
             _, model, width, length, fingers = row
             assert fingers % 2 == 0, f"{name}: the rows draw fingers in pairs, so fingers must be even"
             return {"lvt": model.endswith("_lvt"), "finger": snap(width / fingers),
-                    "length": length, "units": fingers // 2}
+                    "length": length, "units": fingers // 2, "fingers": fingers}
     raise KeyError(name)
 
 
@@ -268,6 +303,107 @@ def mirror_rows(reference, output, gate, reference_drain, output_drain):
     return rows, units, ref
 
 
+# cut arrays
+
+def via1_rows(width):
+    # rows of via1 cuts that a met2 bus of this width holds over a met1 strap
+    return cut_count(width, VIA1_PITCH, VIA1_SIZE, 0.055)
+
+
+def via2_array(canvas, xc, yc, bus_width, trunk_width):
+    rows = cut_count(bus_width, VIA2_PITCH, VIA2_SIZE, 0.085)
+    columns = cut_count(trunk_width, VIA2_PITCH, VIA2_SIZE, 0.065)
+    for dy in centred(rows, VIA2_PITCH):
+        for dx in centred(columns, VIA2_PITCH):
+            canvas.square(VIA2, xc + dx, yc + dy, VIA2_SIZE)
+    return rows * columns
+
+
+# resistance estimates
+
+def bus_ohm(a, b, ohm_per_um, overlays=()):
+    """Resistance of a bus between a and b, with met3 laid over parts of it.
+
+    An overlay is (x0, x1, met3 ohm/um). The via2 cuts along it are taken as
+    joining the two layers everywhere, so this is a lower bound there.
+    """
+    a, b = sorted((a, b))
+    total = (b - a) * ohm_per_um
+    for x0, x1, upper in overlays:
+        length = max(0.0, min(b, x1) - max(a, x0))
+        total -= length * (ohm_per_um - ohm_per_um * upper / (ohm_per_um + upper))
+    return total
+
+
+def bus_drops(points, feed, ohm_per_um, overlays=()):
+    """Voltage drop per ampere from the feed to each point of a bus.
+
+    points are (x, share of the current drawn there); the shares add to one.
+    """
+    def drop(x):
+        total = 0.0
+        for xi, share in points:
+            if (xi - feed) * (x - feed) > 0:
+                reach = min(abs(xi - feed), abs(x - feed))
+                end = feed + reach if x > feed else feed - reach
+                total += share * bus_ohm(feed, end, ohm_per_um, overlays)
+        return total
+    return drop
+
+
+def bus_effective(points, feed, ohm_per_um, overlays=()):
+    drop = bus_drops(points, feed, ohm_per_um, overlays)
+    return sum(share * drop(x) for x, share in points)
+
+
+def strip_paths(row, net):
+    """Shares and series resistance of the strips of one net, contact to met2 bus."""
+    paths = []
+    for xc, name, dummy, width, fingers in row.strips:
+        if name != net or dummy:
+            continue
+        columns = 2 if width > STRIP else 1
+        licon = LICON_DIFF / (row.licon_per_column * columns)
+        mcon = MCON_CUT / (row.mcon_per_column * columns)
+        via1 = VIA1_CUT / (row.via1_cuts[net] * columns)
+        # mcon cuts spread along the strap, bus at bus_y
+        length = row.finger
+        low = (row.bus_y[net] - row.y0) / length
+        strap = MET12_SHEET * length / (width - 0.02) * (low ** 3 + (1 - low) ** 3) / 3
+        paths.append((xc, fingers, licon + mcon + via1 + strap))
+    total = sum(p[1] for p in paths)
+    points = [(x, f / total) for x, f, _ in paths]
+    series = sum((f / total) ** 2 * r for _, f, r in paths)
+    return points, series
+
+
+def gate_end(row, gate, side, track_feed, fingers):
+    """Series resistance of one end of a gate, track feed to the finger ends, per device."""
+    stub = abs(row.track_y[(side, gate)] - row.pad_y[side])
+    units = [(left, right, cuts) for (left, right, name, dummy), cuts in zip(row.pads, row.pad_cuts)
+             if name == gate and not dummy]
+    points = []
+    per_unit = []
+    for left, right, (licon, mcon, lateral) in units:
+        contact = LICON_POLY / licon + MCON_CUT / mcon + VIA1_CUT / 2
+        stub_ohm = MET12_SHEET * stub / 0.26
+        bar = POLY_SHEET * lateral / BAR / 2
+        neck = POLY_SHEET * row.bar_gap / row.length / 2
+        per_unit.append(contact + stub_ohm + bar + neck)
+        points.append(((left + right) / 2, 1 / len(units)))
+    units_parallel = sum((1 / len(units)) ** 2 * r for r in per_unit)
+    track = bus_effective(points, track_feed, MET12_SHEET / TRACK)
+    return units_parallel + track
+
+
+def finger_distributed(row, fingers):
+    return POLY_SHEET * row.finger / row.length / 12 / fingers
+
+
+def trunk_ohm(length, width):
+    return MET3_SHEET * length / width
+
+
 # build
 
 def build(path):
@@ -285,67 +421,83 @@ def build(path):
     m3_units = [DUMMY] + m3_side + [(g, "dn", "cn", d) for g, _, _, d in m3_side] + [DUMMY]
 
     # rows, bottom to top
-    # (units, device, S/D bus slots, bottom gate tracks, top gate tracks, source strips to the rails)
+    # The M1 and M2 rows stretch their straps past the diffusion so that every
+    # bus holds two via1 cuts a strip. M1's bars sit 0.03 um further out to
+    # keep met1 spacing to the pads. M2's drain strips carry two contact
+    # columns, because one column alone (4.4 ohm) nearly fills its budget.
+    # (units, device, bus slots, bottom tracks, top tracks, sources to rails, bar gap, extension, wide drain)
     plan = []
     for _ in range(aux_rows):
-        plan.append((aux_units, aux, ["iaux", "auxs"], [], ["iaux"], True))
-    plan.append((m2_units, m2, ["dp", "auxs", "dn"], ["cp", "cn"], ["cp", "cn"], False))
-    plan.append((m3_units, m3, ["cp/cn", "dp/dn"], ["vcas"], ["vcas"], False))
-    plan.append((m1_units, m1, ["srcp", "cp", "cn", "srcn"], ["gp", "gn"], ["gp", "gn"], False))
+        plan.append((aux_units, aux, ["iaux", "auxs"], [], ["iaux"], True, BAR_GAP, 0.0, False))
+    plan.append((m2_units, m2, ["dp", "auxs", "dn"], ["cp", "cn"], ["cn", "cp"], False, BAR_GAP, 0.125, True))
+    plan.append((m3_units, m3, ["cp/cn", "dp/dn"], ["vcas"], ["vcas"], False, BAR_GAP, 0.0, False))
+    plan.append((m1_units, m1, ["cp", "srcp", "srcn", "cn"], ["gp", "gn"], ["gp", "gn"], False, 0.28, 0.155, False))
     for _ in range(main_rows):
-        plan.append((main_units, main, ["imain", "tail"], [], ["imain"], True))
+        plan.append((main_units, main, ["imain", "tail"], [], ["imain"], True, BAR_GAP, 0.0, False))
 
-    half = max(row_width(p[0], p[1]["length"]) for p in plan) / 2
+    half = max(row_width(p[0], p[1]["length"], p[8]) for p in plan) / 2
     ring_x = snap(half + 1.5)
 
     # stack the rows between tap rails
     rails = []
     met2 = {}
-    via1 = []
     rows = []
     rail_top = 0.0
     rails.append(rail_top - RAIL / 2)
-    for units, dev, slots, low_tracks, high_tracks, to_rails in plan:
+    for units, dev, slots, low_tracks, high_tracks, to_rails, bar_gap, extension, wide in plan:
         rail_below = rail_top
-        y = rail_top + 0.45
+        y = rail_top + 0.5
         track_y = {}
         for net in low_tracks:
             track_y.setdefault(("bottom", net), snap(y))
             y += TRACK_PITCH
         if low_tracks:
-            y0 = snap(y - TRACK_PITCH + 0.21 + 0.3 + BAR_GAP + BAR / 2 + PAD)
+            y0 = snap(y - TRACK_PITCH + TRACK / 2 + 0.3 + bar_gap + BAR / 2 + PAD)
         else:
             y0 = snap(rail_top + 1.2)
-        width = row_width(units, dev["length"])
-        row = draw_row(canvas, units, -width / 2, y0, dev["finger"], dev["length"], dev["lvt"])
-        y = row.pad_y["top"] + PAD + 0.3 + 0.21
+        width = row_width(units, dev["length"], wide)
+        row = draw_row(canvas, units, -width / 2, y0, dev["finger"], dev["length"], dev["lvt"],
+                       bar_gap, extension, wide)
+        y = row.pad_y["top"] + PAD + 0.3 + TRACK / 2
         for net in high_tracks:
             track_y[("top", net)] = snap(y)
             y += TRACK_PITCH
         if high_tracks:
-            rail_next = snap(y - TRACK_PITCH + 0.45 + RAIL / 2)
+            rail_next = snap(y - TRACK_PITCH + 0.5 + RAIL / 2)
         else:
             rail_next = snap(row.pad_y["top"] + PAD + 0.6 + RAIL / 2)
         rails.append(rail_next)
         rail_top = snap(rail_next + RAIL / 2)
 
-        # buses over the diffusion
+        # buses over the strips, as wide as the straps allow
         bus_y = {}
-        span = row.y1 - row.y0
-        bus_width = min(1.0, (span - 0.3 * (len(slots) + 1)) / len(slots))
-        bus_width = max(math.floor(bus_width * 100) / 100, TRACK)
-        pitch = (span - len(slots) * bus_width) / (len(slots) + 1)
-        for i, slot in enumerate(slots):
-            yc = snap(row.y0 + pitch * (i + 1) + bus_width * (i + 0.5))
+        low = row.y0 - extension + 0.03
+        span = row.y1 + extension - 0.03 - low
+        count = len(slots)
+        bus_width = min(1.0, (span - 0.3 * (count + 1)) / count) if extension == 0 else (span - 0.14 * (count - 1)) / count
+        bus_width = math.floor(bus_width * 100 + 1e-6) / 100
+        if extension == 0:
+            pitch = (span - count * bus_width) / (count + 1)
+            centres = [low + pitch * (i + 1) + bus_width * (i + 0.5) for i in range(count)]
+        else:
+            pitch = (span - count * bus_width) / (count - 1)
+            centres = [low + (pitch + bus_width) * i + bus_width / 2 for i in range(count)]
+        for slot, yc in zip(slots, centres):
             for net in slot.split("/"):
-                bus_y[net] = yc
-        for xc, net, dummy in row.strips:
+                bus_y[net] = snap(yc)
+        row.bus_width = bus_width
+        row.via1_cuts = {net: via1_rows(bus_width) for net in bus_y}
+        for xc, net, dummy, strip, _ in row.strips:
             if net in bus_y and not dummy:
                 key = (net, bus_y[net])
-                met2.setdefault(key, {"x": [], "w": bus_width})["x"].append(xc)
-                via1.append((xc, bus_y[net]))
+                columns = 2 if strip > STRIP else 1
+                reach = max(centred(columns, VIA1_PITCH))
+                met2.setdefault(key, {"x": [], "w": bus_width})["x"] += [xc - reach, xc + reach]
+                for dx in centred(columns, VIA1_PITCH):
+                    for dy in centred(row.via1_cuts[net], VIA1_PITCH):
+                        canvas.square(VIA1, xc + dx, bus_y[net] + dy, VIA1_SIZE)
 
-        # gate stubs to the tracks
+        # gate stubs to the tracks, two via1 cuts each
         for left, right, gate, dummy in row.pads:
             if dummy:
                 continue
@@ -355,16 +507,17 @@ def build(path):
                     continue
                 yt = track_y[(side, gate)]
                 yp = row.pad_y[side]
-                canvas.box(MET1, xc - STRAP / 2, yp, xc + STRAP / 2, yt + sign * 0.16)
-                via1.append((xc, yt))
+                canvas.box(MET1, xc - 0.13, yp, xc + 0.13, yt + sign * 0.32)
+                for dy in centred(2, VIA1_PITCH):
+                    canvas.square(VIA1, xc, yt + dy, VIA1_SIZE)
                 met2.setdefault((gate, yt), {"x": [], "w": TRACK})["x"].append(xc)
 
         # dummies and grounded sources down to the rails
-        for xc, net, dummy in row.strips:
+        for xc, net, dummy, strip, _ in row.strips:
             if dummy or (to_rails and net == "vss"):
                 low = rail_below - 0.1
                 high = rail_next - RAIL / 2 + 0.1 if to_rails else row.pad_y["top"] + PAD
-                canvas.box(MET1, xc - STRAP / 2, low, xc + STRAP / 2, high)
+                canvas.box(MET1, xc - strip / 2 + 0.01, low, xc + strip / 2 - 0.01, high)
         for left, right, gate, dummy in row.pads:
             if dummy:
                 for yc in row.pad_y.values():
@@ -383,69 +536,182 @@ def build(path):
         for xc in (-ring_x, ring_x):
             tap_strip(canvas, xc - RAIL / 2, low + RAIL / 2, xc + RAIL / 2, high - RAIL / 2)
 
-    # trunks in met3
+    # trunks in met3, each joining its buses through via2 arrays
     aux_list = rows[:aux_rows]
     m2_row, m3_row, m1_row = rows[aux_rows:aux_rows + 3]
     main_list = rows[aux_rows + 3:]
+    m2_reach = max(abs(m2_row.x0), abs(m2_row.x1))
+    drain_x = 2.5
+    m1_reach = max(abs(m1_row.x0), abs(m1_row.x1))
+    link_width = 4.0
+    link_x = snap(m1_reach + link_width / 2 + 0.3)
+    gate_x = snap(link_x + link_width / 2 + 1.0)
+    tap_x = snap(m2_reach + 1.0)
+    assert tap_x + 0.5 + 0.3 <= link_x - link_width / 2, "the M2 gate tap must stay clear of the M1 link"
     trunks = []
-    trunks.append(("auxs", 0.0, [(r, "bus", "auxs") for r in aux_list] + [(m2_row, "bus", "auxs")]))
-    trunks.append(("iaux", 1.5, [(r, "bus", "iaux") for r in aux_list]
+    trunks.append(("auxs", 0.0, 1.0, [(r, "bus", "auxs") for r in aux_list] + [(m2_row, "bus", "auxs")]))
+    trunks.append(("iaux", 1.5, 1.0, [(r, "bus", "iaux") for r in aux_list]
                    + [(r, "top", "iaux") for r in aux_list]))
-    trunks.append(("vcas", 0.0, [(m3_row, "bottom", "vcas"), (m3_row, "top", "vcas")]))
-    trunks.append(("imain", 0.0, [(r, "bus", "imain") for r in main_list]
+    trunks.append(("vcas", 0.0, 1.0, [(m3_row, "bottom", "vcas"), (m3_row, "top", "vcas")]))
+    trunks.append(("imain", 0.0, 1.0, [(r, "bus", "imain") for r in main_list]
                    + [(r, "top", "imain") for r in main_list]))
     if len(main_list) > 1:
-        trunks.append(("tail", 1.5, [(r, "bus", "tail") for r in main_list]))
+        trunks.append(("tail", 1.5, 1.0, [(r, "bus", "tail") for r in main_list]))
     for sign, side in ((-1, "p"), (1, "n")):
-        trunks.append(("d" + side, sign * 2.5, [(m2_row, "bus", "d" + side), (m3_row, "bus", "d" + side)]))
-        trunks.append(("c" + side, sign * 4.0, [(m2_row, "bottom", "c" + side), (m2_row, "top", "c" + side),
-                                                (m3_row, "bus", "c" + side), (m1_row, "bus", "c" + side)]))
-        trunks.append(("g" + side, sign * 6.0, [(m1_row, "bottom", "g" + side), (m1_row, "top", "g" + side)]))
-    for net, xc, points in trunks:
+        trunks.append(("d" + side, sign * drain_x, 2.0, [(m2_row, "bus", "d" + side), (m3_row, "bus", "d" + side)]))
+        trunks.append(("c" + side, sign * link_x, link_width, [(m3_row, "bus", "c" + side), (m1_row, "bus", "c" + side)]))
+        trunks.append(("c" + side, sign * tap_x, 1.0, [(m2_row, "bottom", "c" + side), (m2_row, "top", "c" + side),
+                                                       (m3_row, "bus", "c" + side)]))
+        trunks.append(("g" + side, sign * gate_x, 1.0, [(m1_row, "bottom", "g" + side), (m1_row, "top", "g" + side)]))
+    via2_cuts = {}
+    for net, xc, trunk_width, points in trunks:
         xc = snap(xc)
         ys = []
         for row, where, name in points:
             yc = row.bus_y[name] if where == "bus" else row.track_y[(where, name)]
             segment = met2[(net, yc)]
-            segment["x"].append(xc)
-            canvas.square(VIA2, xc, yc, VIA2_SIZE)
-            ys.append(yc)
-        canvas.box(MET3, xc - TRUNK / 2, min(ys) - 0.3, xc + TRUNK / 2, max(ys) + 0.3)
+            segment["x"] += [xc - trunk_width / 2 + 0.16, xc + trunk_width / 2 - 0.16]
+            via2_cuts[(net, xc, yc)] = via2_array(canvas, xc, yc, segment["w"], trunk_width)
+            ys.append((yc, segment["w"]))
+        low = min(y - w / 2 for y, w in ys)
+        high = max(y + w / 2 for y, w in ys)
+        canvas.box(MET3, xc - trunk_width / 2, low, xc + trunk_width / 2, high)
+
+    # met3 over the M1 row's drain and source buses, joined by via2 rows
+    # The links stand beyond the row's ends, so every overlay spans the row and
+    # stops 0.3 um short of the other side's link, which crosses it.
+    overlay_width = 0.42
+    overlays = {}
+    for sign, side in ((-1, "p"), (1, "n")):
+        overlays["c" + side] = (snap(sign * (link_x - link_width / 2 - 0.1)), snap(-sign * (link_x - link_width / 2 - 0.4)))
+        overlays["src" + side] = (snap(-(link_x - link_width / 2 - 0.4)), snap(link_x - link_width / 2 - 0.4))
+    for net, (x0, x1) in overlays.items():
+        x0, x1 = sorted((x0, x1))
+        yc = m1_row.bus_y[net]
+        bus = met2[(net, yc)]["x"]
+        x0, x1 = snap(max(x0, min(bus))), snap(min(x1, max(bus)))
+        overlays[net] = (x0, x1)
+        start, end = x0, x1
+        if net == "cp":
+            start = -link_x
+        elif net == "cn":
+            end = link_x
+        canvas.box(MET3, start, yc - overlay_width / 2, end, yc + overlay_width / 2)
+        count = int(math.floor((x1 - x0 - 0.13 - VIA2_SIZE) / VIA2_PITCH + 1e-9)) + 1
+        centre = snap((x0 + x1) / 2)
+        for dx in centred(count, VIA2_PITCH):
+            canvas.square(VIA2, centre + dx, yc, VIA2_SIZE)
+    overlays = {net: [(min(x), max(x), MET3_SHEET / overlay_width)] for net, x in overlays.items()}
 
     # met2 buses and tracks
     for (net, yc), segment in met2.items():
         x0 = min(segment["x"]) - 0.16
         x1 = max(segment["x"]) + 0.16
         canvas.box(MET2, x0, yc - segment["w"] / 2, x1, yc + segment["w"] / 2)
-    for xc, yc in via1:
-        canvas.square(VIA1, xc, yc, VIA1_SIZE)
 
     # port labels
-    def label(net, row, where, side=0):
+    def label(net, row, where, xc):
         yc = row.bus_y[net] if where == "bus" else row.track_y[(where, net)]
-        xs = met2[(net, yc)]["x"]
-        xc = min(xs) if side < 0 else max(xs) if side > 0 else sorted(xs)[len(xs) // 2]
-        canvas.label(MET2_LABEL, net, xc, yc)
+        canvas.label(MET2_LABEL, net, snap(xc), yc)
 
-    label("gp", m1_row, "top", -1)
-    label("gn", m1_row, "top", 1)
-    label("srcp", m1_row, "bus", -1)
-    label("srcn", m1_row, "bus", 1)
-    label("cp", m1_row, "bus", -1)
-    label("cn", m1_row, "bus", 1)
-    label("dp", m3_row, "bus", -1)
-    label("dn", m3_row, "bus", 1)
-    label("vcas", m3_row, "top")
-    label("auxs", m2_row, "bus")
-    label("tail", main_list[-1], "bus")
-    label("imain", main_list[0], "bus")
-    label("iaux", aux_list[-1], "bus")
+    def nearest_strip(row, net):
+        return min((abs(s[0]), s[0]) for s in row.strips if s[1] == net and not s[2])[1]
+
+    label("gp", m1_row, "top", -gate_x)
+    label("gn", m1_row, "top", gate_x)
+    label("srcp", m1_row, "bus", nearest_strip(m1_row, "srcp"))
+    label("srcn", m1_row, "bus", nearest_strip(m1_row, "srcn"))
+    label("cp", m3_row, "bus", -link_x)
+    label("cn", m3_row, "bus", link_x)
+    label("dp", m3_row, "bus", -drain_x)
+    label("dn", m3_row, "bus", drain_x)
+    label("vcas", m3_row, "top", 0.0)
+    label("auxs", m2_row, "bus", 0.0)
+    label("tail", main_list[-1], "bus", 1.5 if len(main_list) > 1 else 0.0)
+    label("imain", main_list[0], "bus", 0.0)
+    label("iaux", aux_list[-1], "bus", 1.5)
     canvas.label(MET1_LABEL, "vss", -ring_x, snap((bottom + top) / 2))
 
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     canvas.layout.write(path)
     box = canvas.cell.bbox()
     print(f"layout: {path} {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+
+    # resistance estimates per side, nominal sheet and contact values
+    geometry = {"m1": m1_row, "m2": m2_row, "m3": m3_row, "via2": via2_cuts,
+                "drain_x": drain_x, "link_x": link_x, "link_width": link_width,
+                "gate_x": gate_x, "tap_x": tap_x, "overlays": overlays, "m1_fingers": m1["fingers"], "m2_fingers": m2["fingers"]}
+    figures = {}
+    for sign, side in ((-1, "p"), (1, "n")):
+        for name, value in resistances(geometry, sign, side).items():
+            figures[f"{name}_{side}"] = value
+    for name, value in figures.items():
+        print(f"resistance {name} = {value:.2f} ohm")
+    return figures
+
+
+def resistances(g, sign, side):
+    m1, m2, m3 = g["m1"], g["m2"], g["m3"]
+    cuts = g["via2"]
+    gate, cascode, drain, source = "g" + side, "c" + side, "d" + side, "src" + side
+    drain_x = snap(sign * g["drain_x"])
+    link_x = snap(sign * g["link_x"])
+    gate_x = snap(sign * g["gate_x"])
+    tap_x = snap(sign * g["tap_x"])
+
+    def via2(net, xc, row, where):
+        yc = row.bus_y[net] if where == "bus" else row.track_y[(where, net)]
+        return VIA2_CUT / cuts[(net, xc, yc)], yc
+
+    # M1 gate, from the port on the top track to the fingers
+    top = gate_end(m1, gate, "top", gate_x, g["m1_fingers"])
+    cut_top, y_top = via2(gate, gate_x, m1, "top")
+    cut_bottom, y_bottom = via2(gate, gate_x, m1, "bottom")
+    bottom = gate_end(m1, gate, "bottom", gate_x, g["m1_fingers"]) + cut_top + cut_bottom \
+        + trunk_ohm(abs(y_top - y_bottom), 1.0)
+    m1_gate = top * bottom / (top + bottom) + finger_distributed(m1, g["m1_fingers"])
+
+    # M3 source bus: strips, bus from the M1 link, and the M2 gate tap
+    m3_points, m3_strips = strip_paths(m3, cascode)
+    m3_bus = MET12_SHEET / m3.bus_width
+    m3_spread = bus_effective(m3_points, link_x, m3_bus)
+    tap_drop = bus_drops(m3_points, link_x, m3_bus)(tap_x)
+    m2_tap = m3_strips + m3_spread - tap_drop
+
+    # M1 drains to the M3 sources
+    m1_points, m1_strips = strip_paths(m1, cascode)
+    cut_m1, y_m1 = via2(cascode, link_x, m1, "bus")
+    cut_m3, y_m3 = via2(cascode, link_x, m3, "bus")
+    m1_drain = m1_strips + bus_effective(m1_points, link_x, MET12_SHEET / m1.bus_width, g["overlays"][cascode]) \
+        + cut_m1 \
+        + trunk_ohm(abs(y_m1 - y_m3), g["link_width"]) + cut_m3 + m3_spread + m3_strips
+
+    # M2 gate, from the tap on the M3 source bus
+    cut_tap, y_tap = via2(cascode, tap_x, m3, "bus")
+    cut_top, y_top = via2(cascode, tap_x, m2, "top")
+    cut_bottom, y_bottom = via2(cascode, tap_x, m2, "bottom")
+    top = gate_end(m2, cascode, "top", tap_x, g["m2_fingers"]) + cut_top + trunk_ohm(abs(y_tap - y_top), 1.0)
+    bottom = gate_end(m2, cascode, "bottom", tap_x, g["m2_fingers"]) + cut_bottom \
+        + trunk_ohm(abs(y_tap - y_bottom), 1.0)
+    m2_gate = cut_tap + top * bottom / (top + bottom) + finger_distributed(m2, g["m2_fingers"])
+
+    # M2 drains to the port on the M3 drain bus
+    m2_points, m2_strips = strip_paths(m2, drain)
+    cut_m2, y_m2 = via2(drain, drain_x, m2, "bus")
+    cut_m3, y_m3 = via2(drain, drain_x, m3, "bus")
+    m2_drain = m2_strips + bus_effective(m2_points, drain_x, MET12_SHEET / m2.bus_width) + cut_m2 \
+        + trunk_ohm(abs(y_m2 - y_m3), 2.0) + cut_m3
+
+    # port residues: the drain port to the M3 drains, the source port to the M1 sources
+    d3_points, d3_strips = strip_paths(m3, drain)
+    port_drain = d3_strips + bus_effective(d3_points, drain_x, m3_bus)
+    s1_points, s1_strips = strip_paths(m1, source)
+    label_x = min((abs(x), x) for x, _ in s1_points)[1]
+    m1_source = s1_strips + bus_effective(s1_points, label_x, MET12_SHEET / m1.bus_width, g["overlays"][source])
+
+    return {"m1_gate": m1_gate, "m2_gate": m2_gate, "m2_tap": m2_tap, "m1_source": m1_source,
+            "m1_drain": m1_drain, "m2_drain": m2_drain,
+            "port_gate": m1_gate, "port_source": m1_source, "port_drain": port_drain}
 
 
 def tap_strip(canvas, x0, y0, x1, y1):

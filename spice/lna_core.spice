@@ -2,8 +2,8 @@
 .subckt lna_core gp gn srcp srcn tail cp cn dp dn imain iaux vcas vss
 
 * main pair, 2.2 mA a side at gm/Id near 8 (gm1 about 18 mS)
-XM1P cp gp srcp vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=69.5 ps=81 
-XM1N cn gn srcn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=69.5 ps=81
+XM1P cp gp srcp vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=24 ad=8.7 as=9.425 pd=66.96 ps=72.54
+XM1N cn gn srcn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=24 ad=8.7 as=9.425 pd=66.96 ps=72.54
 
 * cascodes, gm3 above 30 mS so the cascode node swings 30 mV or less a tone
 * The cascodes are lvt so the cascode node sits about 0.15 V higher. That keeps
@@ -12,8 +12,8 @@ XM3P dp vcas cp vss sky130_fd_pr__nfet_01v8_lvt w=280 l=0.15 nf=56 ad=40.6 as=41
 XM3N dn vcas cn vss sky130_fd_pr__nfet_01v8_lvt w=280 l=0.15 nf=56 ad=40.6 as=41.3 pd=324.5 ps=330
 
 * auxiliary pair, gate on its own side's cascode node, drain on its own side's drain
-XM2P dp cp auxs vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.05 pd=34.5 ps=40.5 $ 30 um keeps the slow-process aux current within the DAC range
-XM2N dn cn auxs vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.05 pd=34.5 ps=40.5
+XM2P dp cp auxs vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=12 ad=9.3 as=5.075 pd=37.44 ps=39.06 $ 30 um keeps the slow-process aux current within the DAC range
+XM2N dn cn auxs vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=12 ad=9.3 as=5.075 pd=37.44 ps=39.06
 
 * main tail mirror, 44 to 1 by width, about 40 to 1 at the tail's VDS
 XMMR imain imain vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
