@@ -2,19 +2,19 @@
 .subckt bias_cgm imain vdd vss
 
 * Set the core current with the beta-multiplier pair
-XM1 n1 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ main pair length, gm/Id near 9 /V at 25 uA
-XM2A n2 nb rs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four copies of XM1 give K = 4
-XM2B n2 nb rs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2C n2 nb rs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2D n2 nb rs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1 n1 nb vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=2 ad=2.088 as=2.088 pd=15.02 ps=15.02 $ L = 2 um for a 2.4 % sigma of imain, W for 100 uA at tt
+XM2A n2 nb rs vss sky130_fd_pr__nfet_01v8 w=7.2 l=2 ad=2.088 as=2.088 pd=15.02 ps=15.02 $ four copies of XM1 give K = 4
+XM2B n2 nb rs vss sky130_fd_pr__nfet_01v8 w=7.2 l=2 ad=2.088 as=2.088 pd=15.02 ps=15.02
+XM2C n2 nb rs vss sky130_fd_pr__nfet_01v8 w=7.2 l=2 ad=2.088 as=2.088 pd=15.02 ps=15.02
+XM2D n2 nb rs vss sky130_fd_pr__nfet_01v8 w=7.2 l=2 ad=2.088 as=2.088 pd=15.02 ps=15.02
 XR1 rs vss vss sky130_fd_pr__res_high_po w=1 l=11.15 $ 4.0 kohm, gm of XM1 about 1/R, I_main scales as 1/R^2
 
 * Hold both drains with lvt cascodes gated from nb
-XM5 nb nb n1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ its lower VGS leaves XM1 about 0.25 V of VDS
-XM6A pg nb n2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copies of XM5 at XM2's density
-XM6B pg nb n2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM6C pg nb n2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM6D pg nb n2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM5 nb nb n1 vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ wide lvt diode, XM1 keeps 40 mV or more over VDSAT at every corner
+XM6A pg nb n2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ XM5's density, XM2 keeps 35 mV or more over VDSAT
+XM6B pg nb n2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM6C pg nb n2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM6D pg nb n2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * Close the loop with the PMOS mirror
 XM3 nb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt for headroom at 1.62 V, L = 4 for output resistance
