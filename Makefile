@@ -63,9 +63,10 @@ compression: layout
 curves: touchstone
 	$(PYTHON) doc/curves.py
 
-# core layout, drawn by its klayout.db script
+# core and main bias layouts, drawn by their klayout.db scripts
 layout:
 	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds
+	$(PYTHON) layout/bias_cgm.py build/gds/bias_cgm.gds
 
 # picture of the core layout for the documents
 layout-png: layout

@@ -1,0 +1,422 @@
+#!/usr/bin/env python3
+# bias_cgm layout
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from lna_core import (BAR, BAR_GAP, CONTACT, DIFF, GAP, LI1, LICON, LICON_PITCH, LVTN,  # noqa: E402
+                      MCON, MCON_PITCH, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3, NPC, NSDM, PAD,
+                      POLY, PSDM, RAIL, STRAP, STRIP, TAP, TRACK, TRACK_PITCH, TRUNK, VIA1,
+                      VIA1_SIZE, VIA2, VIA2_SIZE, Canvas, contact_row, snap)
+
+CELL = "bias_cgm"
+
+# layers beyond the core's
+NWELL = (64, 20)
+POLYRES = (66, 13)
+RPM = (86, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+
+ENDCAP = 0.13
+LVT_GAP = 0.80        # diffusion break beside an island of the other threshold
+TRUNK_PITCH = 1.0
+
+# XR1, kit width 1.41 um, with heads long enough for the 0.19 x 2.0 um
+# contact slots of a p+ poly resistor
+RES_W = 1.41
+RES_L = 16.1
+RES_HEAD = 2.16
+
+# start-up capacitors, 3 x 3 um
+MIM = 3.0
+
+
+# devices
+
+def unit(gate, drain, source, width, length, fingers=2, lvt=False, dummy=False):
+    return {"gate": gate, "drain": drain, "source": source, "width": width, "length": length,
+            "fingers": fingers, "lvt": lvt, "dummy": dummy}
+
+
+def units_of(count, *args, **kwargs):
+    return [unit(*args, **kwargs) for _ in range(count)]
+
+
+class Row:
+    pass
+
+
+def draw_row(canvas, units, x_left, y0, pmos):
+    """Draw a row of units, each one or two fingers; neighbours share a source strip when they can."""
+    implant = PSDM if pmos else NSDM
+    row = Row()
+    row.strips = []
+    row.pads = []
+    x = snap(x_left)
+    islands = []
+    previous = None
+    for item in units:
+        key = (item["source"], item["width"], item["lvt"])
+        shared = previous is not None and previous[0] == key and previous[1]["fingers"] == 2 \
+            and item["fingers"] == 2
+        if not shared:
+            if previous is not None:
+                islands[-1]["x1"] = x
+                lvt_edge = previous[0][2] != item["lvt"]
+                x = snap(x + (LVT_GAP if lvt_edge else GAP))
+            islands.append({"x0": x, "width": item["width"], "lvt": item["lvt"]})
+            row.strips.append([snap(x + STRIP / 2), item["source"], item["width"], item["dummy"]])
+            x = snap(x + STRIP)
+        elif item["dummy"]:
+            row.strips[-1][3] = True
+        gates = []
+        nets = [item["drain"], item["source"]][:item["fingers"]]
+        for net in nets:
+            gates.append(x)
+            x = snap(x + item["length"])
+            row.strips.append([snap(x + STRIP / 2), net, item["width"], item["dummy"]])
+            x = snap(x + STRIP)
+        row.pads.append({"left": gates[0], "right": snap(gates[-1] + item["length"]), "gates": gates,
+                         "length": item["length"], "net": item["gate"], "top": snap(y0 + item["width"]),
+                         "dummy": item["dummy"]})
+        previous = (key, item)
+    islands[-1]["x1"] = x
+    row.x0, row.x1, row.y0 = snap(x_left), x, y0
+    row.y1 = max(snap(y0 + i["width"]) for i in islands)
+
+    # diffusion, implant and threshold
+    canvas.box(implant, row.x0 - 0.125, y0 - 0.125, row.x1 + 0.125, row.y1 + 0.125)
+    for island in islands:
+        y1 = snap(y0 + island["width"])
+        canvas.box(DIFF, island["x0"], y0, island["x1"], y1)
+        if island["lvt"]:
+            canvas.box(LVTN, island["x0"] - 0.18, y0 - 0.18, island["x1"] + 0.18, y1 + BAR_GAP)
+
+    # source and drain strips
+    for xc, net, width, dummy in row.strips:
+        licon_y = [y0 + c for c in contact_row(width, LICON_PITCH, CONTACT, 0.06)]
+        for yc in licon_y:
+            canvas.square(LICON, xc, yc, CONTACT)
+        canvas.box(LI1, xc - 0.085, licon_y[0] - 0.165, xc + 0.085, licon_y[-1] + 0.165)
+        for yc in contact_row(width, MCON_PITCH, CONTACT, 0.15):
+            canvas.square(MCON, xc, y0 + yc, CONTACT)
+        canvas.box(MET1, xc - STRAP / 2, y0, xc + STRAP / 2, y0 + width)
+
+    # gates with contacted bars in one line above the row
+    low = snap(row.y1 + BAR_GAP)
+    for pad in row.pads:
+        high = snap(low + BAR)
+        pad["y"] = snap((low + high) / 2)
+        for left in pad["gates"]:
+            canvas.box(POLY, left, y0 - ENDCAP, left + pad["length"], high)
+        left, right = pad["left"], pad["right"]
+        if right - left < 0.5:
+            middle = (left + right) / 2
+            left, right = snap(middle - 0.25), snap(middle + 0.25)
+        pad["bar"] = (left, right)
+        canvas.box(POLY, left, low, right, high)
+        width = right - left
+        licon_x = [left + c for c in contact_row(width, LICON_PITCH, CONTACT, 0.08)]
+        for xc in licon_x:
+            for dy in (-LICON_PITCH / 2, LICON_PITCH / 2):
+                canvas.square(LICON, xc, pad["y"] + dy, CONTACT)
+        canvas.box(LI1, licon_x[0] - 0.165, pad["y"] - PAD, licon_x[-1] + 0.165, pad["y"] + PAD)
+        mcon_x = [left + c for c in contact_row(width, MCON_PITCH, CONTACT, 0.16)]
+        for xc in mcon_x:
+            for dy in (-MCON_PITCH / 2, MCON_PITCH / 2):
+                canvas.square(MCON, xc, pad["y"] + dy, CONTACT)
+        canvas.box(MET1, mcon_x[0] - 0.145, pad["y"] - PAD, mcon_x[-1] + 0.145, pad["y"] + PAD)
+    lefts = [pad["bar"][0] for pad in row.pads]
+    rights = [pad["bar"][1] for pad in row.pads]
+    middle = row.pads[0]["y"]
+    canvas.box(NPC, min(lefts) - 0.1, middle - LICON_PITCH / 2 - 0.185,
+               max(rights) + 0.1, middle + LICON_PITCH / 2 + 0.185)
+    row.bar_top = middle + PAD
+    return row
+
+
+def row_width(units):
+    return draw_row(Sketch(), units, 0.0, 0.0, False).x1
+
+
+class Sketch:
+    """Stands in for a canvas while a row is measured."""
+
+    def box(self, *args):
+        pass
+
+    def square(self, *args):
+        pass
+
+
+# taps, resistor and capacitors
+
+def tap_strip(canvas, x0, y0, x1, y1, implant):
+    canvas.box(TAP, x0, y0, x1, y1)
+    canvas.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    canvas.box(LI1, x0, y0, x1, y1)
+    canvas.box(MET1, x0, y0, x1, y1)
+    horizontal = (x1 - x0) > (y1 - y0)
+    span = (x1 - x0) if horizontal else (y1 - y0)
+    centre = (y0 + y1) / 2 if horizontal else (x0 + x1) / 2
+    start = x0 if horizontal else y0
+    for pitch, cut, margin in ((LICON_PITCH, LICON, 0.12), (MCON_PITCH, MCON, 0.06)):
+        for offset in contact_row(span, pitch, CONTACT, margin + 0.3):
+            if horizontal:
+                canvas.square(cut, start + offset, centre, CONTACT)
+            else:
+                canvas.square(cut, centre, start + offset, CONTACT)
+
+
+def draw_resistor(canvas, x0, y0):
+    """Horizontal res_high_po with slotted contacts in both heads; returns the head centres."""
+    x_body = snap(x0 + RES_HEAD)
+    x_end = snap(x_body + RES_L)
+    x1 = snap(x_end + RES_HEAD)
+    y1 = snap(y0 + RES_W)
+    canvas.box(POLY, x0, y0, x1, y1)
+    canvas.box(POLYRES, x_body, y0, x_end, y1)
+    for layer in (RPM, PSDM, NPC):
+        canvas.box(layer, x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    heads = []
+    middle = snap(y0 + RES_W / 2)
+    for start, inner in ((x0, x_body), (x_end, x_end)):
+        slot_x = snap(inner - 2.08) if start == x0 else snap(inner + 0.08)
+        for yc in (middle - 0.355, middle + 0.355):
+            canvas.box(LICON, slot_x, snap(yc - 0.095), slot_x + 2.0, snap(yc - 0.095) + 0.19)
+        canvas.box(LI1, start, y0 + 0.175, start + RES_HEAD, y1 - 0.175)
+        for xc in contact_row(RES_HEAD, MCON_PITCH, CONTACT, 0.06):
+            for yc in (middle - 0.3, middle + 0.3):
+                canvas.square(MCON, start + xc, yc, CONTACT)
+        canvas.box(MET1, start, y0 + 0.1, start + RES_HEAD, y1 - 0.1)
+        heads.append((snap(start + RES_HEAD / 2), middle))
+    return heads, x1, y1
+
+
+def draw_mim(canvas, x0, y0):
+    """MIM with its bottom plate in met3 and a met4 top plate brought down to a met3 landing."""
+    canvas.box(MET3, x0 - 0.14, y0 - 0.14, x0 + MIM + 0.14, y0 + MIM + 0.14)
+    canvas.box(CAPM, x0, y0, x0 + MIM, y0 + MIM)
+    for xc in contact_row(MIM, 0.4, 0.2, 0.14):
+        for yc in contact_row(MIM, 0.4, 0.2, 0.14):
+            canvas.square(VIA3, x0 + xc, y0 + yc, 0.2)
+    landing = snap(x0 + MIM + 0.14 + 1.4)
+    canvas.box(MET4, x0 - 0.1, y0 - 0.1, landing + 0.6, y0 + MIM + 0.1)
+    canvas.box(MET3, landing, y0, landing + 0.5, y0 + MIM)
+    for yc in contact_row(MIM, 0.4, 0.2, 0.1):
+        canvas.square(VIA3, landing + 0.25, y0 + yc, 0.2)
+    return snap(landing + 0.25)
+
+
+def stack(canvas, xc, yc):
+    """met1 to met3 through via1 and via2 at one point."""
+    canvas.square(VIA1, xc, yc, VIA1_SIZE)
+    canvas.box(MET2, xc - 0.2, yc - 0.2, xc + 0.2, yc + 0.2)
+    canvas.square(VIA2, xc, yc, VIA2_SIZE)
+    canvas.box(MET3, xc - 0.25, yc - 0.25, xc + 0.25, yc + 0.25)
+
+
+# floorplan
+
+def plan():
+    n = dict(pmos=False)
+    p = dict(pmos=True)
+    dummy_n = unit("vss", "vss", "vss", 3.6, 2, dummy=True)
+    pair = [dummy_n] + units_of(2, "nb", "n2", "rs", 3.6, 2) + [unit("nb", "n1", "vss", 3.6, 2)] \
+        + units_of(2, "nb", "n2", "rs", 3.6, 2) + [dummy_n]
+
+    cascode_dummy = unit("vss", "vss", "vss", 6, 0.5, lvt=True, dummy=True)
+    cascodes = [cascode_dummy] + units_of(4, "nb", "pg", "n2", 6, 0.5, lvt=True) \
+        + units_of(8, "nb", "nb", "n1", 6, 0.5, lvt=True) \
+        + units_of(4, "nb", "pg", "n2", 6, 0.5, lvt=True) + [cascode_dummy]
+
+    startup_n = [unit("su", "pg", "vss", 0.42, 1, fingers=1),
+                 unit("nb", "su", "vss", 1, 0.15, fingers=1),
+                 unit("su", "sub", "vss", 1, 0.15, fingers=1, lvt=True)]
+
+    # Output units sit on both sides of XM3 and XM4.
+    dummy_p = unit("vdd", "vdd", "vdd", 8, 4, lvt=True, dummy=True)
+    output = unit("pg", "imain", "vdd", 8, 4, lvt=True)
+    pmos = [dummy_p, output, unit("pg", "nb", "vdd", 8, 4, lvt=True), output, output,
+            unit("pg", "pg", "vdd", 8, 4, lvt=True), output, dummy_p,
+            unit("sub", "su", "vdd", 0.42, 20, fingers=1, lvt=True),
+            unit("su", "sub", "vdd", 0.42, 1, fingers=1)]
+    return [("pair", pair, n), ("cascode", cascodes, n), ("startup", startup_n, n),
+            ("resistor", None, n), ("pmos", pmos, p)]
+
+
+def build(path):
+    canvas = Canvas(CELL)
+    rows = plan()
+    half = max(row_width(units) for _, units, _ in rows if units) / 2
+    half = max(half, (2 * RES_HEAD + RES_L) / 2 + 1.0 + MIM + 3.0)
+    trunk_nets = ["nb", "pg", "n1", "n2", "rs", "su", "sub"]
+    trunk_x = {net: snap(-half - 1.0 - i * TRUNK_PITCH) for i, net in enumerate(trunk_nets)}
+    ring_x0 = snap(min(trunk_x.values()) - 1.2)
+    ring_x1 = snap(half + 1.2)
+
+    tracks = {}
+    vias = []
+
+    def track(name, net, yc, xc, via=True):
+        tracks.setdefault(name, {"net": net, "y": yc, "x": []})["x"].append(xc)
+        if via:
+            vias.append((xc, yc))
+
+    rails = [(0.0, "p")]
+    y_rail = 0.0
+    for name, units, style in rows:
+        pmos = style["pmos"]
+        rail_net = "vdd" if pmos else "vss"
+        if pmos:
+            # Leave the substrate rail and open the n-well with its own tap rail.
+            y_rail = snap(y_rail + RAIL + 1.2)
+            rails.append((y_rail, "n"))
+        rail_top = snap(y_rail + RAIL / 2)
+
+        if units is None:
+            # resistor and the capacitor on vss
+            y_track = {"rs": snap(rail_top + 0.45), "sub": snap(rail_top + 0.45 + TRACK_PITCH)}
+            y0 = snap(y_track["sub"] + 0.21 + 0.6)
+            heads, x_res, y_res = draw_resistor(canvas, -half, y0)
+            canvas.box(MET1, heads[0][0] - 0.13, y_track["rs"] - 0.16, heads[0][0] + 0.13, y0 + 0.2)
+            track(name + ":rs", "rs", y_track["rs"], heads[0][0])
+            canvas.box(MET1, heads[1][0] - 0.13, y_rail, heads[1][0] + 0.13, y0 + 0.2)
+
+            # XC2 from sub (top plate) to vss
+            x_mim = snap(x_res + 2.0)
+            y_mim = snap(y0 + 0.8)
+            landing = draw_mim(canvas, x_mim, y_mim)
+            canvas.box(MET3, landing - 0.25, y_track["sub"] - 0.3, landing + 0.25, y_mim)
+            canvas.square(VIA2, landing, y_track["sub"], VIA2_SIZE)
+            track(name + ":sub", "sub", y_track["sub"], landing, via=False)
+            x_plate = snap(x_mim + 0.5)
+            y_stack = snap(y_mim - 0.6)
+            stack(canvas, x_plate, y_stack)
+            canvas.box(MET3, x_plate - 0.25, y_stack, x_plate + 0.25, y_mim)
+            canvas.box(MET1, x_plate - 0.2, y_rail, x_plate + 0.2, y_stack + 0.2)
+            y_rail = snap(y_mim + MIM + 0.14 + 0.8 + RAIL / 2)
+            rails.append((y_rail, "p"))
+            continue
+
+        # bottom tracks for sources and drains, top tracks for gates
+        bottom = sorted({u[k] for u in units for k in ("drain", "source")} - {rail_net})
+        top = sorted({u["gate"] for u in units} - {rail_net})
+        y_track = {}
+        y = snap(rail_top + 0.45)
+        for net in bottom:
+            y_track[("bottom", net)] = y
+            y = snap(y + TRACK_PITCH)
+        y0 = snap(y - TRACK_PITCH + 0.21 + 0.6) if bottom else snap(rail_top + 0.6)
+        row = draw_row(canvas, units, -half, y0, pmos)
+        y = snap(row.bar_top + 0.3 + 0.21)
+        for net in top:
+            y_track[("top", net)] = y
+            y = snap(y + TRACK_PITCH)
+        next_rail = snap(y - TRACK_PITCH + 0.45 + RAIL / 2) if top else snap(row.bar_top + 0.6 + RAIL / 2)
+
+        # strips down to their tracks or to the rail
+        for xc, net, strip_width, dummy in row.strips:
+            top_edge = snap(y0 + strip_width)
+            if net == rail_net:
+                high = top_edge
+                if dummy:
+                    high = max(p["y"] + PAD for p in row.pads if p["dummy"])
+                canvas.box(MET1, xc - STRAP / 2, y_rail, xc + STRAP / 2, high)
+            else:
+                yc = y_track[("bottom", net)]
+                canvas.box(MET1, xc - STRAP / 2, yc - 0.16, xc + STRAP / 2, top_edge)
+                track((name, "bottom", net), net, yc, xc)
+
+        # gate stubs up to their tracks, dummy gates onto their strips
+        for pad in row.pads:
+            left, right = pad["bar"]
+            if pad["dummy"]:
+                canvas.box(MET1, pad["left"] - 0.13, pad["y"] - PAD, pad["right"] + 0.13, pad["y"] + PAD)
+                continue
+            xc = snap((left + right) / 2)
+            yc = y_track[("top", pad["net"])]
+            canvas.box(MET1, xc - STRAP / 2, pad["y"], xc + STRAP / 2, yc + 0.16)
+            track((name, "top", pad["net"]), pad["net"], yc, xc)
+
+        if pmos:
+            # XC1 from vdd (top plate) to su, right of the start-up devices
+            x_mim = snap(row.x1 + 1.5)
+            y_mim = snap(y0 + 1.0)
+            landing = draw_mim(canvas, x_mim, y_mim)
+            x_plate = snap(x_mim + 0.5)
+            y_su = y_track[("bottom", "su")]
+            canvas.box(MET3, x_plate - 0.25, y_su - 0.3, x_plate + 0.25, y_mim)
+            canvas.square(VIA2, x_plate, y_su, VIA2_SIZE)
+            track((name, "bottom", "su"), "su", y_su, x_plate, via=False)
+            stack(canvas, landing, y_mim + 0.3)
+            canvas.box(MET1, landing - 0.2, y_rail, landing + 0.2, y_mim + 0.5)
+            ring_x1 = max(ring_x1, snap(landing + 3.0))
+
+        y_rail = next_rail
+        rails.append((y_rail, "n" if pmos else "p"))
+        if pmos:
+            nwell = (rails[-2][0] - RAIL / 2 - 0.4, y_rail + RAIL / 2 + 0.4)
+            y_rail = snap(y_rail + RAIL + 1.2)
+            rails.append((y_rail, "p"))
+
+    # trunks in met3
+    for net, xc in trunk_x.items():
+        ys = []
+        for name, segment in tracks.items():
+            if segment["net"] == net:
+                segment["x"].append(xc)
+                canvas.square(VIA2, xc, segment["y"], VIA2_SIZE)
+                ys.append(segment["y"])
+        assert len(ys) > 1, f"{net}: a trunk needs two tracks"
+        canvas.box(MET3, xc - TRUNK / 2, min(ys) - 0.3, xc + TRUNK / 2, max(ys) + 0.3)
+
+    # met2 tracks
+    for segment in tracks.values():
+        canvas.box(MET2, min(segment["x"]) - 0.16, segment["y"] - TRACK / 2,
+                   max(segment["x"]) + 0.16, segment["y"] + TRACK / 2)
+    for xc, yc in vias:
+        canvas.square(VIA1, xc, yc, VIA1_SIZE)
+
+    # substrate ring with its rails, n-well with its own tap rails
+    substrate = [yc for yc, kind in rails if kind == "p"]
+    for yc in substrate:
+        tap_strip(canvas, ring_x0 - RAIL / 2, yc - RAIL / 2, ring_x1 + RAIL / 2, yc + RAIL / 2, PSDM)
+    for low, high in zip(substrate, substrate[1:]):
+        for xc in (ring_x0, ring_x1):
+            tap_strip(canvas, xc - RAIL / 2, low + RAIL / 2, xc + RAIL / 2, high - RAIL / 2, PSDM)
+    well_x0, well_x1 = snap(ring_x0 + RAIL / 2 + 1.0), snap(ring_x1 - RAIL / 2 - 1.0)
+    well_rails = [yc for yc, kind in rails if kind == "n"]
+    for yc in well_rails:
+        tap_strip(canvas, well_x0 + 0.4, yc - RAIL / 2, well_x1 - 0.4, yc + RAIL / 2, NSDM)
+    for xc in (well_x0 + 0.4 + RAIL / 2, well_x1 - 0.4 - RAIL / 2):
+        tap_strip(canvas, xc - RAIL / 2, well_rails[0] + RAIL / 2, xc + RAIL / 2, well_rails[-1] - RAIL / 2, NSDM)
+    canvas.box(NWELL, well_x0, nwell[0], well_x1, nwell[1])
+
+    # labels on metal
+    def label(net, row_name, side):
+        segment = tracks[(row_name, side, net)]
+        canvas.label(MET2_LABEL, net, snap(max(segment["x"])), segment["y"])
+
+    label("imain", "pmos", "bottom")
+    label("nb", "pair", "top")
+    label("pg", "pmos", "top")
+    label("su", "startup", "top")
+    label("sub", "pmos", "top")
+    label("n1", "pair", "bottom")
+    label("n2", "pair", "bottom")
+    label("rs", "pair", "bottom")
+    canvas.label(MET1_LABEL, "vss", ring_x0, snap((substrate[0] + substrate[-1]) / 2))
+    canvas.label(MET1_LABEL, "vdd", snap((well_x0 + well_x1) / 2), well_rails[0])
+
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    canvas.layout.write(path)
+    box = canvas.cell.bbox()
+    print(f"layout: {path} {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/bias_cgm.gds")
