@@ -68,9 +68,10 @@ layout:
 	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds
 	$(PYTHON) layout/bias_cgm.py build/gds/bias_cgm.gds
 
-# picture of the core layout for the documents
+# pictures of the core and main bias layouts for the documents
 layout-png: layout
 	$(PYTHON) doc/layout_png.py build/gds/lna_core.gds doc/layout.png
+	$(PYTHON) doc/layout_png.py build/gds/bias_cgm.gds doc/layout_bias_cgm.png
 
 pending:
 	@cat signoff/pending

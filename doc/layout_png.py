@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-# Layout picture of lna_core
-# Generates doc/layout.png from build/gds/lna_core.gds (make layout-png).
+# Layout picture of a drawn cell
+# Generates doc/layout.png and doc/layout_bias_cgm.png from build/gds/ (make layout-png).
 import sys
 
 import klayout.lay as lay

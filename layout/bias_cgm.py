@@ -224,14 +224,16 @@ def stack(canvas, xc, yc):
 def plan():
     n = dict(pmos=False)
     p = dict(pmos=True)
-    dummy_n = unit("vss", "vss", "vss", 3.6, 2, dummy=True)
-    pair = [dummy_n] + units_of(2, "nb", "n2", "rs", 3.6, 2) + [unit("nb", "n1", "vss", 3.6, 2)] \
-        + units_of(2, "nb", "n2", "rs", 3.6, 2) + [dummy_n]
+    # Every finger is as wide as the schematic's device, or at least 7 um, so
+    # the kit models pick the same width bin as in the schematic.
+    dummy_n = unit("vss", "vss", "vss", 7.2, 2, dummy=True)
+    pair = [dummy_n, unit("nb", "n2", "rs", 7.2, 2), unit("nb", "n1", "vss", 7.2, 2, fingers=1),
+            unit("nb", "n2", "rs", 7.2, 2), dummy_n]
 
-    cascode_dummy = unit("vss", "vss", "vss", 6, 0.5, lvt=True, dummy=True)
-    cascodes = [cascode_dummy] + units_of(4, "nb", "pg", "n2", 6, 0.5, lvt=True) \
-        + units_of(8, "nb", "nb", "n1", 6, 0.5, lvt=True) \
-        + units_of(4, "nb", "pg", "n2", 6, 0.5, lvt=True) + [cascode_dummy]
+    cascode_dummy = unit("vss", "vss", "vss", 12, 0.5, lvt=True, dummy=True)
+    cascodes = [cascode_dummy] + units_of(2, "nb", "pg", "n2", 12, 0.5, lvt=True) \
+        + units_of(4, "nb", "nb", "n1", 12, 0.5, lvt=True) \
+        + units_of(2, "nb", "pg", "n2", 12, 0.5, lvt=True) + [cascode_dummy]
 
     startup_n = [unit("su", "pg", "vss", 0.42, 1, fingers=1),
                  unit("nb", "su", "vss", 1, 0.15, fingers=1),
