@@ -222,8 +222,6 @@ def stack(canvas, xc, yc):
 # floorplan
 
 def plan():
-    n = dict(pmos=False)
-    p = dict(pmos=True)
     # Every finger is as wide as the schematic's device, or at least 7 um, so
     # the kit models pick the same width bin as in the schematic.
     dummy_n = unit("vss", "vss", "vss", 7.2, 2, dummy=True)
@@ -246,8 +244,8 @@ def plan():
             unit("pg", "pg", "vdd", 8, 4, lvt=True), output, dummy_p,
             unit("sub", "su", "vdd", 0.42, 20, fingers=1, lvt=True),
             unit("su", "sub", "vdd", 0.42, 1, fingers=1)]
-    return [("pair", pair, n), ("cascode", cascodes, n), ("startup", startup_n, n),
-            ("resistor", None, n), ("pmos", pmos, p)]
+    return [("pair", pair, False), ("cascode", cascodes, False), ("startup", startup_n, False),
+            ("resistor", None, False), ("pmos", pmos, True)]
 
 
 def build(path):
@@ -270,8 +268,7 @@ def build(path):
 
     rails = [(0.0, "p")]
     y_rail = 0.0
-    for name, units, style in rows:
-        pmos = style["pmos"]
+    for name, units, pmos in rows:
         rail_net = "vdd" if pmos else "vss"
         if pmos:
             # Leave the substrate rail and open the n-well with its own tap rail.
