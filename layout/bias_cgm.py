@@ -222,16 +222,16 @@ def stack(canvas, xc, yc):
 # floorplan
 
 def plan():
-    n = dict(pmos=False)
-    p = dict(pmos=True)
-    dummy_n = unit("vss", "vss", "vss", 3.6, 2, dummy=True)
-    pair = [dummy_n] + units_of(2, "nb", "n2", "rs", 3.6, 2) + [unit("nb", "n1", "vss", 3.6, 2)] \
-        + units_of(2, "nb", "n2", "rs", 3.6, 2) + [dummy_n]
+    # Every finger is as wide as the schematic's device, or at least 7 um, so
+    # the kit models pick the same width bin as in the schematic.
+    dummy_n = unit("vss", "vss", "vss", 7.2, 2, dummy=True)
+    pair = [dummy_n, unit("nb", "n2", "rs", 7.2, 2), unit("nb", "n1", "vss", 7.2, 2, fingers=1),
+            unit("nb", "n2", "rs", 7.2, 2), dummy_n]
 
-    cascode_dummy = unit("vss", "vss", "vss", 6, 0.5, lvt=True, dummy=True)
-    cascodes = [cascode_dummy] + units_of(4, "nb", "pg", "n2", 6, 0.5, lvt=True) \
-        + units_of(8, "nb", "nb", "n1", 6, 0.5, lvt=True) \
-        + units_of(4, "nb", "pg", "n2", 6, 0.5, lvt=True) + [cascode_dummy]
+    cascode_dummy = unit("vss", "vss", "vss", 12, 0.5, lvt=True, dummy=True)
+    cascodes = [cascode_dummy] + units_of(2, "nb", "pg", "n2", 12, 0.5, lvt=True) \
+        + units_of(4, "nb", "nb", "n1", 12, 0.5, lvt=True) \
+        + units_of(2, "nb", "pg", "n2", 12, 0.5, lvt=True) + [cascode_dummy]
 
     startup_n = [unit("su", "pg", "vss", 0.42, 1, fingers=1),
                  unit("nb", "su", "vss", 1, 0.15, fingers=1),
@@ -244,8 +244,8 @@ def plan():
             unit("pg", "pg", "vdd", 8, 4, lvt=True), output, dummy_p,
             unit("sub", "su", "vdd", 0.42, 20, fingers=1, lvt=True),
             unit("su", "sub", "vdd", 0.42, 1, fingers=1)]
-    return [("pair", pair, n), ("cascode", cascodes, n), ("startup", startup_n, n),
-            ("resistor", None, n), ("pmos", pmos, p)]
+    return [("pair", pair, False), ("cascode", cascodes, False), ("startup", startup_n, False),
+            ("resistor", None, False), ("pmos", pmos, True)]
 
 
 def build(path):
@@ -268,8 +268,7 @@ def build(path):
 
     rails = [(0.0, "p")]
     y_rail = 0.0
-    for name, units, style in rows:
-        pmos = style["pmos"]
+    for name, units, pmos in rows:
         rail_net = "vdd" if pmos else "vss"
         if pmos:
             # Leave the substrate rail and open the n-well with its own tap rail.
