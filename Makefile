@@ -4,7 +4,7 @@ CONFIG := signoff/apd_lna.toml
 BENCHES := sparam noise twotone linearizer cmrr powerup function trim model
 PYTHON := python3
 
-.PHONY: all tt test signoff sweep touchstone settled compression model-sweep curves pending clean layout layout-png model
+.PHONY: all tt test signoff sweep touchstone settled tolerance compression model-sweep curves pending clean layout layout-png model
 
 all: test tt
 
@@ -53,6 +53,11 @@ touchstone: layout model
 settled: layout
 	signoff extract signoff/lna_core.toml lna_core
 	$(PYTHON) doc/settled_iip3.py
+
+# two-tone tolerance ladder at tt and ff_cold, extracted core
+tolerance: layout
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) doc/twotone_tolerance.py
 
 # single-tone compression at tt, extracted core
 compression: layout

@@ -2,11 +2,15 @@
 
 import os
 import subprocess
+import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+COMBINED = LIBRARY.parent
+LIMITS = ROOT / "signoff/apd_lna.limits.toml"
+MODEL_FILES = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
 EXTRACTED_CORE = ROOT / "build/extracted/lna_core.spice"
 SCHEMATIC_CELLS = ("gate_bias", "bias_cgm", "bias_ptat")
 PROJECT_PARTS = ("lna_top", "lumped", "trim_table")
@@ -33,6 +37,39 @@ def run_name(target, script):
 
 def typical_header():
     return [f".lib {LIBRARY} tt", ".temp 27", ".param vdd=1.8 process_index=0"]
+
+
+def corner_header(name):
+    """Model includes, temperature and parameters of a locked corner, as signoff writes them.
+
+    The continuous model files are included one by one, which is much faster
+    than the library's .lib sections.
+    """
+    corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text()).get("corner", [])}
+    if name not in corners:
+        raise RunError(f"no corner {name} in {LIMITS.relative_to(ROOT)}")
+    corner = corners[name]
+    process = corner["process"]
+    res = corner.get("res", "typical")
+    cap = corner.get("cap", "typical")
+    lines = [f".param {switch}=0" for switch in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
+    lines += [f".param {factor}=1" for factor in ("corner_factor", "process_mc_factor", "mismatch_factor")]
+    lines += [
+        f".include {COMBINED}/continuous/parameters_fet_{process}.spice",
+        f".include {COMBINED}/continuous/parameters_res_{'nom' if res == 'typical' else res}.spice",
+        f".include {COMBINED}/continuous/parameters_cap_{'nom' if cap == 'typical' else cap}.spice",
+    ]
+    lines += [f".include {COMBINED}/continuous/models_{part}.spice" for part in MODEL_FILES]
+    lines += [
+        f".include {COMBINED}/corners/{process}.spice",
+        f".include {COMBINED}/corners/{process}/specialized_cells.spice",
+        f".include {COMBINED}/rescap/res_{res}__cap_{cap}.spice",
+        f".include {COMBINED}/rescap/res_{res}__cap_{cap}__lin.spice",
+        f".temp {corner['temp']:g}",
+        f".param vdd={corner['vdd']:g}",
+    ]
+    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    return lines
 
 
 def extracted_core():
