@@ -1,6 +1,7 @@
 """Recorded runs on the extracted core"""
 
 import os
+import re
 import subprocess
 import tomllib
 from datetime import datetime, timezone
@@ -90,6 +91,15 @@ def bench_body(bench):
     for part in PROJECT_PARTS:
         body = body.replace(f".include spice/{part}.spice\n", "")
     return "\n".join(project_includes()) + "\n" + body
+
+
+def bench_reltol(bench):
+    """The relative tolerance that a bench sets in its own .options line."""
+    text = (ROOT / "benches" / bench).read_text()
+    found = re.findall(r"^\.options?\b.*\breltol\s*=\s*([0-9.eE+-]+)", text, flags=re.M | re.I)
+    if len(found) != 1:
+        raise RunError(f"{bench}: expected one .options line with reltol, found {len(found)}")
+    return float(found[0])
 
 
 def substitute(text, old, new, what):

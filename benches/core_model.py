@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 from measure.twotone import im3_slopes, two_tone  # noqa: E402
 from measure.wrdata import MeasureError, read_table  # noqa: E402
 from model.fit import FitError, capacitance_matrix, drain_current, fit_law, thermal_voltage  # noqa: E402
+from twotone_level import DeckError, absolute_includes, test_level_body  # noqa: E402
 
 PORTS = ("gp", "gn", "srcp", "srcn", "tail", "cp", "cn", "dp", "dn", "imain", "iaux", "vcas")
 NODES = PORTS + ("auxs",)
@@ -87,15 +88,19 @@ def model_core(card):
             f".model lna_core_fit lna_core_va\n{card}\n")
 
 
-def lna_deck(title, header, cells, control):
-    """The two-tone testbench around cells, with its control block replaced when given."""
-    body = (ROOT / "benches/twotone.sp").read_text().split("\n", 1)[1]
-    for part in ("lna_top", "lumped", "trim_table"):
-        body = body.replace(f".include spice/{part}.spice", f".include {ROOT}/spice/{part}.spice")
-    if control is not None:
-        body = re.sub(r"^\.control\n.*?^\.endc\n", control, body, flags=re.M | re.S)
-    body = body.replace(".control\n", ".control\nset num_threads=1\n", 1)
-    return f"{title}\n{header}\n{cells}\n{body}"
+def lna_deck(title, header, cells, control=None, test_level=False):
+    """The two-tone testbench around cells: whole, at the test level alone, or with its control block replaced."""
+    if test_level:
+        try:
+            body = test_level_body()
+        except DeckError as error:
+            fail(str(error))
+    else:
+        body = (ROOT / "benches/twotone.sp").read_text().split("\n", 1)[1]
+        if control is not None:
+            body = re.sub(r"^\.control\n.*?^\.endc\n", control, body, flags=re.M | re.S)
+        body = body.replace(".control\n", ".control\nset num_threads=1\n", 1)
+    return f"{title}\n{header}\n{cells}\n{absolute_includes(body)}"
 
 
 def run(folder, deck):
@@ -314,20 +319,6 @@ def card(laws, caps):
 
 # two-tone runs
 
-# The transistors run the test level alone; the -35 dBm run is the twotone bench's.
-TEST_LEVEL_ONLY = """.control
-set wr_singlescale
-set wr_vecnames
-ac lin 7 1.95e9 2.25e9
-let gain = v(outp) - v(outn)
-wrdata twotone_ac.dat gain
-tran 2p 30n 0 2p
-let vout = v(outp) - v(outn)
-wrdata twotone_tran.dat vout
-.endc
-"""
-
-
 def two_tone_figures(folder, slope=True):
     try:
         figures, levels = two_tone(folder / "twotone_tran.dat", folder / "twotone_ac.dat",
@@ -371,7 +362,7 @@ def main():
     if not fit_only:
         jobs.append(("transistors", lambda: run(run_dir / "transistors",
                                                 lna_deck("two-tone, transistor core", header, netlist,
-                                                         TEST_LEVEL_ONLY))))
+                                                         test_level=True))))
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = [(name, pool.submit(job)) for name, job in jobs]
         for name, future in futures:
@@ -396,7 +387,7 @@ def main():
     if not fit_only:
         note("model two-tone")
         cells = other_cells + model_core(parameters)
-        run(run_dir / "model", lna_deck("two-tone, behavioural core", header, cells, None))
+        run(run_dir / "model", lna_deck("two-tone, behavioural core", header, cells))
         model = two_tone_figures(run_dir / "model")
         transistors = two_tone_figures(run_dir / "transistors", slope=False)
         figures = dict({

@@ -27,11 +27,17 @@ Vn en kick sin(0 {-amp/2} 2.1e9 1.2u)
 Rsp ep inp 50
 Rsn en inn 50
 
+* Hold the step at 10 ps only while the tone runs: each corner of this
+* repeating PWL is a breakpoint. Before the tone the simulator picks its own
+* step, up to the 1 ns given to tran.
+Vpace pace 0 pwl(0 0 1.2u 0 1.20001u 0 r=1.2u)
+Rpace pace 0 1k
+
 Xdut inp inn outp outn vdd vss trim0 trim1 trim2 aux_en lna_top
 Rload outp outn 100
 
 .control
-tran 5p 1.3u 0 10p uic
+tran 1n 1.3u 0 uic
 let vout = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn))/2
 

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.twotone import two_tone  # noqa: E402
+from twotone_level import DeckError, absolute_includes, test_level_body  # noqa: E402
 
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.8
@@ -40,24 +41,19 @@ def table_code(process_index):
     return int(match.group(1))
 
 
-def twotone_body():
-    # Run the two-tone deck whole. Its -35 dBm slope run costs one more
-    # transient, and cutting it out would tie this script to the deck's layout.
-    return (ROOT / "benches/twotone.sp").read_text().split("\n", 1)[1]
-
-
 def write_deck(folder, header, netlist, code, temp):
     # Override the corner's temperature and supply, and force the code.
     lines = [line for line in header.splitlines()
              if not line.startswith(".temp") and not line.startswith(".param vdd=")]
     lines += [f".temp {temp}", f".param vdd={SEARCH_VDD}", netlist]
-    body = twotone_body()
+    try:
+        body = test_level_body()
+    except DeckError as error:
+        fail(str(error))
     table = (ROOT / "spice/trim_table.spice").read_text()
     table = re.sub(r"^\.param trim_code = .*$", f".param trim_code = {code}", table, flags=re.M)
     body = body.replace(".include spice/trim_table.spice\n", table + "\n")
-    for part in ("lna_top", "lumped"):
-        body = body.replace(f".include spice/{part}.spice", f".include {ROOT}/spice/{part}.spice")
-    body = body.replace(".control\n", ".control\nset num_threads=1\n", 1)
+    body = absolute_includes(body, ("lna_top", "lumped"))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(f"trim search, code {code} at {temp} C\n"
                                    + "\n".join(lines) + "\n" + body)

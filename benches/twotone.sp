@@ -6,6 +6,10 @@ two-tone IIP3 at 2.05 and 2.15 GHz
 .param pin = -25
 .param amp = {sqrt(8*100*10**((pin-30)/10))}
 
+* 0 leaves out the -35 dBm run where only the test level counts
+.param slope_run = 1
+.csparam slope_run = {slope_run}
+
 * supply through bond wires
 Vsup vsupply 0 {vdd}
 Lbondd vsupply vdd 1n
@@ -43,10 +47,12 @@ let vout = v(outp) - v(outn)
 wrdata twotone_tran.dat vout
 
 * lower level for the IM3 slope
-alterparam pin = -35
-reset
-tran 2p 30n 0 2p
-let vout = v(outp) - v(outn)
-wrdata twotone_low.dat vout
+if slope_run > 0
+  alterparam pin = -35
+  reset
+  tran 2p 30n 0 2p
+  let vout = v(outp) - v(outn)
+  wrdata twotone_low.dat vout
+end
 .endc
 .end

@@ -12,6 +12,7 @@ from analysis.ngspice_run import run_deck  # noqa: E402
 from analysis.recorded_run import (  # noqa: E402
     RunError,
     bench_body,
+    bench_reltol,
     extracted_core,
     run_name,
     substitute,
@@ -23,12 +24,12 @@ from measure.wrdata import MeasureError, read_table  # noqa: E402
 PIN = -25
 F1, F2 = 2.05e9, 2.15e9
 WINDOW = 20e-9
-DEFAULT_RELTOL = 1e-3
-TIGHT_RELTOL = 1e-5
+BENCH_RELTOL = bench_reltol("twotone.sp")
+TIGHT_RELTOL = BENCH_RELTOL / 10
 RUNS = (
-    ("standard", 30e-9, 2e-12, DEFAULT_RELTOL),
-    ("settled", 200e-9, 2e-12, DEFAULT_RELTOL),
-    ("half step", 200e-9, 1e-12, DEFAULT_RELTOL),
+    ("standard", 30e-9, 2e-12, BENCH_RELTOL),
+    ("settled", 200e-9, 2e-12, BENCH_RELTOL),
+    ("half step", 200e-9, 1e-12, BENCH_RELTOL),
     ("standard tight", 30e-9, 2e-12, TIGHT_RELTOL),
     ("settled tight", 200e-9, 2e-12, TIGHT_RELTOL),
 )
@@ -41,15 +42,9 @@ def deck(stop, step, reltol):
     """The twotone bench at PIN alone, stopped at stop."""
     body = bench_body("twotone.sp")
     body = re.sub(r"^\.param pin = .*$", f".param pin = {PIN}", body, flags=re.M)
-    options = "" if reltol == DEFAULT_RELTOL else f".options reltol={reltol:g}\n"
-    body = substitute(body, ".control\n", f"{options}.control\nset num_threads=1\n", "deck")
-
-    # drop the lower level, which only the slope needs
-    start = body.find("* lower level for the IM3 slope")
-    end = body.find(".endc")
-    if start < 0 or end < start:
-        raise RunError("deck: the twotone bench no longer has its lower-level section before .endc")
-    body = body[:start] + body[end:]
+    body = substitute(body, ".param slope_run = 1\n", ".param slope_run = 0\n", "deck")
+    body = re.sub(r"^\.options? .*\n", "", body, flags=re.M | re.I)
+    body = substitute(body, ".control\n", f".options reltol={reltol:g}\n.control\nset num_threads=1\n", "deck")
     body = substitute(body, "tran 2p 30n 0 2p\n", f"tran {step:.6g} {stop:.6g} 0 {step:.6g}\n", "deck")
     body = substitute(body, "wrdata twotone_tran.dat vout\n",
                       "let vcas_offset = v(xdut.vcas) - v(vdd)\nwrdata twotone_tran.dat vout vcas_offset\n", "deck")
@@ -119,7 +114,7 @@ def main():
         "longer than that, so the 30 ns figure is not the steady-state one. The table",
         "gives the twotone bench run for 30 ns and for 200 ns, each analysed over its",
         f"last {WINDOW * 1e9:g} ns as the twotone measurement does. The run at half the step",
-        f"and the runs at reltol {TIGHT_RELTOL:g} (ngspice's default is {DEFAULT_RELTOL:g}) check the numerics.",
+        f"and the runs at reltol {TIGHT_RELTOL:g} (ten times tighter than the bench's {BENCH_RELTOL:g}) check the numerics.",
         "The core is the extracted layout (C only), the bias cells and",
         "lumped parts are schematics, and the corner is tt at 27 C and 1.8 V with the",
         "trim code from the table.",
@@ -163,10 +158,10 @@ def main():
 
         lines += [
             "",
-            f"At the default reltol the 200 ns IIP3 is {compare('settled', 'standard')} the 30 ns figure, and",
+            f"At the bench's reltol the 200 ns IIP3 is {compare('settled', 'standard')} the 30 ns figure, and",
             f"halving the step changes it by {iip3['half step'] - iip3['settled']:+.3f} dB. At reltol {TIGHT_RELTOL:g} the 200 ns IIP3 is",
             f"{compare('settled tight', 'standard tight')} the 30 ns figure, and {compare('settled tight', 'settled')} the 200 ns figure at the",
-            "default reltol. The cascode gate (vcas) has no DC path but its poly resistor",
+            "bench's reltol. The cascode gate (vcas) has no DC path but its poly resistor",
             "from vdd, so its average must equal that of vdd. An offset in the last column",
             "shows integration error that the tolerance lets build up.",
         ]

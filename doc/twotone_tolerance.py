@@ -53,14 +53,14 @@ def deck(corner, reltol, step):
     body = bench_body("twotone.sp")
     body = re.sub(r"^\.options? .*\n", "", body, flags=re.M | re.I)
     body = substitute(body, ".control\n", f".options reltol={reltol:g}\n.control\nset num_threads=1\n", "deck")
-    transients = re.findall(r"^tran .*$", body, flags=re.M)
+    transients = re.findall(r"^[ \t]*tran .*$", body, flags=re.M)
     if len(transients) != 2:
         raise RunError(f"deck: expected the two transients of the twotone bench, found {len(transients)}")
     for line in set(transients):
-        match = re.fullmatch(r"tran (\S+) (\S+) 0 (\S+)", line)
-        if not match or match.group(1) != match.group(3):
-            raise RunError(f"deck: the transient '{line}' is not of the form 'tran STEP STOP 0 STEP'")
-        body = body.replace(line, f"tran {step:.6g} {match.group(2)} 0 {step:.6g}")
+        match = re.fullmatch(r"([ \t]*)tran (\S+) (\S+) 0 (\S+)", line)
+        if not match or match.group(2) != match.group(4):
+            raise RunError(f"deck: the transient '{line.strip()}' is not of the form 'tran STEP STOP 0 STEP'")
+        body = body.replace(line, f"{match.group(1)}tran {step:.6g} {match.group(3)} 0 {step:.6g}")
     return "\n".join([f"two-tone tolerance ladder, reltol {reltol:g}, step {step * 1e12:g} ps",
                       *corner_header(corner), extracted_core(), body])
 

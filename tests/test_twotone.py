@@ -234,6 +234,7 @@ def error_cases():
         ("good_tran.txt", "good_ac.txt", ["--pin", -25, "--f1", 2.06e9, "--f2", F2], "not on a bin"),
         ("good_tran.txt", "good_ac.txt", ["--pin", -25, "--f1", F2, "--f2", F1], "0 < f1 < f2"),
         ("good_tran.txt", "good_ac.txt", arguments + ["--slope-pin", -35], "go together"),
+        ("good_tran.txt", "good_ac.txt", arguments + ["--slope-tran", "missing_low.txt", "--slope-pin", -35], "file not found"),
         ("good_tran.txt", "good_ac.txt", arguments + ["--slope-tran", "good_tran.txt", "--slope-pin", -25], "two different input levels"),
     ]
 
