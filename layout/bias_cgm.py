@@ -7,10 +7,15 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from lna_core import (BAR, BAR_GAP, CONTACT, DIFF, GAP, LI1, LICON, LICON_PITCH, LVTN,  # noqa: E402
                       MCON, MCON_PITCH, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3, NPC, NSDM, PAD,
-                      POLY, PSDM, RAIL, STRAP, STRIP, TAP, TRACK, TRACK_PITCH, TRUNK, VIA1,
+                      POLY, PSDM, RAIL, STRIP, TAP, TRACK_PITCH, VIA1,
                       VIA1_SIZE, VIA2, VIA2_SIZE, Canvas, contact_row, snap)
 
 CELL = "bias_cgm"
+
+# widths of this cell's own straps and tracks
+STRAP = 0.26          # met1 over a strip
+TRACK = 0.42          # met2 gate track
+TRUNK = 0.50          # met3 trunk
 
 # layers beyond the core's
 NWELL = (64, 20)
@@ -27,7 +32,7 @@ TRUNK_PITCH = 1.0
 # XR1, kit width 1.41 um, with heads long enough for the 0.19 x 2.0 um
 # contact slots of a p+ poly resistor
 RES_W = 1.41
-RES_L = 16.1
+RES_L = 14.3
 RES_HEAD = 2.16
 
 # start-up capacitors, 3 x 3 um

@@ -7,7 +7,7 @@ XM2A n2 nb rs vss sky130_fd_pr__nfet_01v8 w=7.2 l=2 ad=2.088 as=2.088 pd=15.02 p
 XM2B n2 nb rs vss sky130_fd_pr__nfet_01v8 w=7.2 l=2 ad=2.088 as=2.088 pd=15.02 ps=15.02
 XM2C n2 nb rs vss sky130_fd_pr__nfet_01v8 w=7.2 l=2 ad=2.088 as=2.088 pd=15.02 ps=15.02
 XM2D n2 nb rs vss sky130_fd_pr__nfet_01v8 w=7.2 l=2 ad=2.088 as=2.088 pd=15.02 ps=15.02
-XR1 rs vss vss sky130_fd_pr__res_high_po w=1.41 l=16.1 $ about 4 kohm at the kit width of 1.41 um, gm of XM1 about 1/R, I_main scales as 1/R^2
+XR1 rs vss vss sky130_fd_pr__res_high_po w=1.41 l=14.3 $ about 4 kohm at the kit width of 1.41 um, gm of XM1 about 1/R, I_main scales as 1/R^2
 
 * Hold both drains with lvt cascodes gated from nb
 XM5 nb nb n1 vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ wide lvt diode, XM1 keeps 40 mV or more over VDSAT at every corner

@@ -2,7 +2,7 @@
 .subckt lna_top inp inn outp outn vdd vss trim0 trim1 trim2 aux_en
 
 * core, gate bias and bias cells
-XCORE gatep gaten srcp srcn tail cp cn dp dn imain iaux vcas vss lna_core
+XCORE gcorep gcoren scorep scoren tail cp cn dcorep dcoren imain iaux vcas vss lna_core
 XGB gatep gaten imain vdd vss gate_bias
 XCGM imain vdd vss bias_cgm
 XPTAT iaux trim0 trim1 trim2 aux_en vdd vss bias_ptat
@@ -10,8 +10,8 @@ XPTAT iaux trim0 trim1 trim2 aux_en vdd vss bias_ptat
 * input match, Q_in near 2
 XCBP inp lgp capacitor_q c=3.9p q=50 $ large beside C_in to lower the match Q, yet Rg Cb settles in 0.16 us
 XCBN inn lgn capacitor_q c=3.9p q=50
-XLGP lgp gatep inductor_q l=12.85n q=30 $ resonance at 2.115 GHz, midway between the MIM corners
-XLGN lgn gaten inductor_q l=12.85n q=30
+XLGP lgp gatep inductor_q l=12.5n q=30 $ resonance at 2.115 GHz, midway between the MIM corners
+XLGN lgn gaten inductor_q l=12.5n q=30
 * Shunt gate to source so a MIM, not Cgs, sets the input Q.
 XCEP gatep srcp sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 XCEN gaten srcn sky130_fd_pr__cap_mim_m3_1 w=13 l=13
@@ -24,7 +24,7 @@ XLSN srcn tail inductor_q l=1.3n q=10
 * Damp the common mode of the tail, which otherwise lets each M1 run as a
 * source follower into a capacitive node and oscillate near 3 GHz.
 XRTD tail tdamp vss sky130_fd_pr__res_high_po w=8 l=1.5
-XCTD tdamp vss sky130_fd_pr__cap_mim_m3_1 w=170 l=170
+XCTD tdamp vss sky130_fd_pr__cap_mim_m3_1 w=210 l=210 $ 170 um let the port resistors take the common-mode input resistance negative near 145 MHz
 
 * output L-section, 300 to 400 ohm a side at the drains
 * Tune the drain tank near 2.5 GHz, about 37 degrees inductive at 2.1 GHz.
@@ -60,4 +60,13 @@ CWDP dp vss 40f
 CWDN dn vss 40f
 CWOP outp vss 40f
 CWON outn vss 40f
+
+* wiring resistance estimates at the core's ports
+* Residues the core's layout script prints beyond its inner nets.
+RWGP gatep gcorep 11 $ after XCEP's node, where it costs S21 less than beside Lg
+RWGN gaten gcoren 11
+RWSP scorep srcp 2
+RWSN scoren srcn 2
+RWDP dcorep dp 1.3
+RWDN dcoren dn 1.3
 .ends lna_top
