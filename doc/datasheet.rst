@@ -276,8 +276,8 @@ MIM capacitors and poly resistors are the kit's devices.
 Layout
 ------
 
-The core is drawn by layout/lna_core.py and measures 81.65 by 85.50 um
-(6981 um²). The pairs are interdigitated with dummies at the row ends, the
+The core is drawn by layout/lna_core.py and measures 81.65 by 86.11 um
+(7031 um²). The pairs are interdigitated with dummies at the row ends, the
 mirrors interleave their reference and output fingers, every row is
 mirror-symmetric about the centre line with P and N exchanged, and a
 substrate ring and tap rails tie the cell to vss.
@@ -307,7 +307,7 @@ Not verified
   outside CI on an earlier commit of the extracted core (Crossings outside
   CI).
 - The bias cells, the gate bias and the parts outside the core are not drawn.
-  Their wiring and the core's gate resistance (about 17 ohm a side for M1, an
+  Their wiring and the core's gate resistance (about 11 ohm a side for M1, an
   estimate in the layout script) are not in the extraction, which is C only.
 - The inductors are lumped models with an assumed Q, not extracted spirals.
 - S11 keeps 0.76 dB of margin at ff with high passives, 85 C and 1.62 V, and

@@ -611,3 +611,45 @@ drove the cascode's lambda negative and left the transient unable to start
 (timestep too small) with a fit from the same data rounded differently. They
 were taken out, lambda is bounded at zero, and ff_hot stays the corner with
 the least margin (-1.17 dB against the 1.5 dB limit).
+
+M1 drain path over its budget
+-----------------------------
+
+The redrawn core's estimate of the M1 drain path (M1 drains to the M3 sources)
+was 5.38 and 5.40 ohm, against the 5 ohm budget. The M1 strips and their
+diffusion contacts take 2.5 ohm of it, and the link from the M3 row landed on
+the 0.58 um drain bus of the M1 row, beside the row's end, through a single
+row of ten via2 cuts. Each link now lands on a met2 pad that fills the M1
+row's bus span beside the row. The pad holds 60 via2 cuts and widens the bus
+between the link and the row, which brings the path to 4.76 and 4.78 ohm.
+
+Auxiliary tail copy lost with narrow M2 fingers
+-----------------------------------------------
+
+Redrawing M2 as 12 fingers of 2.5 um took the aux_copy row of the drawn core
+from 9.91 to 11.59 % at ss_cold and 1.62 V (``signoff run
+signoff/lna_core.toml``), because the auxiliary tail's VDS fell from 118.8 to
+102.9 mV. The extracted core simulates each finger as a device of its own
+width, and narrow lvt fingers need more VGS. In a one-device deck at ss_cold,
+one finger at L = 0.15 um, 6.45 uA/um, 1.5 V of VDS and 0.11 V on its source
+needs 683.2 mV at 2.5 um, 673.2 mV at 3.75 um and 667.2 mV at 5 um. Note that
+the schematic's single instance (w = 30, nf = 8) needs about 11 mV less than
+its extracted fingers, so a schematic run reads the tail's VDS high.
+
+M2 is now 8 fingers of 3.75 um. Fingers of 5 um are not an option, because
+their poly alone would put the M2 gate at 22.3 ohm against its 20 ohm budget.
+Even at 3.75 um the fingers take 12.6 ohm, so the M2 row draws four rows of
+poly contacts on bars that reach over wide source strips, sits the bars
+0.15 um from the diffusion, and feeds them from 1 um gate tracks through
+2 um taps (18.6 ohm in all). The tail now keeps 112.3 mV and the row reads 10.50 %, so
+it is still missed at ss_cold and 1.62 V. Every other corner and supply stays
+under 4.2 %.
+
+Other changes were run on copies of this core, with M2 as now (``signoff run
+signoff/lna_core.toml --only spec,lvs``). M3 drawn as 40 fingers of 7 um gave
+117.2 mV and 10.05 %, and 28 fingers of 10 um gave 117.8 mV and 9.998 %, with
+the M1 drain path over its budget in both. An auxiliary mirror 1.5 um long
+instead of 2 um made the row worse (10.70 %). A lasting fix needs a lower VGS
+on M2 or M3, or a wider auxiliary mirror. Each of these moves the cascode
+node's swing or the auxiliary source's capacitance, on which the IM3
+cancellation depends.

@@ -13,8 +13,8 @@ DEVICES = [
     ("M1N", "nfet_01v8", 60, 0.15, 24),
     ("M3P", "nfet_01v8_lvt", 280, 0.15, 56),
     ("M3N", "nfet_01v8_lvt", 280, 0.15, 56),
-    ("M2P", "nfet_01v8_lvt", 30, 0.15, 12),
-    ("M2N", "nfet_01v8_lvt", 30, 0.15, 12),
+    ("M2P", "nfet_01v8_lvt", 30, 0.15, 8),
+    ("M2N", "nfet_01v8_lvt", 30, 0.15, 8),
     ("MMR", "nfet_01v8", 8, 0.5, 2),
     ("MMT", "nfet_01v8", 352, 0.5, 88),
     ("MAR", "nfet_01v8", 192, 2, 24),
@@ -57,8 +57,10 @@ GAP = 0.27            # diffusion break between islands
 BAR_GAP = 0.25        # diffusion edge to gate bar
 BAR = 0.62            # gate bar height, two rows of poly contacts
 PAD = 0.295           # half height of the li1 and met1 gate pads
+POLY_SPACE = 0.21
 TRACK = 0.58          # met2 gate track, two via1 cuts high
 TRACK_PITCH = 0.72
+TRACK_SPACE = 0.14
 RAIL = 0.60           # tap rail height
 ROW_WIDTH_TARGET = 75.0
 
@@ -129,16 +131,19 @@ class Row:
     pass
 
 
-def strip_width(wide_drain, is_drain):
-    return WIDE_STRIP if wide_drain and is_drain else STRIP
+def bar_size(rows):
+    # gate bar height and the half heights of its li1 and met1 pads
+    bar = snap((rows - 1) * LICON_PITCH + CONTACT + 0.11)
+    return bar, snap(bar / 2 - 0.015), snap((rows - 1) * MCON_PITCH / 2 + 0.115)
 
 
-def row_width(units, length, wide_drain=False):
-    return draw_row(None, units, 0.0, 0.0, 1.0, length, False, wide_drain=wide_drain)
+def row_width(units, length, wide_drain=False, wide_source=False):
+    return draw_row(None, units, 0.0, 0.0, 1.0, length, False, wide_drain=wide_drain,
+                    wide_source=wide_source)
 
 
 def draw_row(canvas, units, x_left, y0, finger, length, lvt, bar_gap=BAR_GAP, extension=0.0,
-             wide_drain=False):
+             wide_drain=False, wide_source=False, bar_rows=2):
     """Draw units of two fingers (source, gate, drain, gate, source) in a row.
 
     A unit is (gate, drain, source, dummy). Neighbours that share a source net
@@ -147,20 +152,22 @@ def draw_row(canvas, units, x_left, y0, finger, length, lvt, bar_gap=BAR_GAP, ex
     """
     x_left = snap(x_left)
     y1 = snap(y0 + finger)
-    drain = strip_width(wide_drain, True)
+    drain = WIDE_STRIP if wide_drain else STRIP
+    source = WIDE_STRIP if wide_source else STRIP
     strips = []
     pads = []
     islands = []
     x = x_left
     previous = None
-    for gate, drain_net, source, dummy in units:
-        if previous is None or previous[2] != source:
+    for gate, drain_net, source_net, dummy in units:
+        width = source
+        if previous is None or previous[2] != source_net:
             if previous is not None:
                 islands.append((island_start, x))
                 x = snap(x + GAP)
             island_start = x
-            strips.append([x + STRIP / 2, source, dummy, STRIP, 0])
-            x = snap(x + STRIP)
+            strips.append([x + width / 2, source_net, dummy, width, 0])
+            x = snap(x + width)
         elif dummy:
             strips[-1][2] = True
         strips[-1][4] += 1
@@ -170,10 +177,10 @@ def draw_row(canvas, units, x_left, y0, finger, length, lvt, bar_gap=BAR_GAP, ex
         x = snap(x + drain)
         second_gate = x
         x = snap(x + length)
-        strips.append([x + STRIP / 2, source, dummy, STRIP, 1])
-        x = snap(x + STRIP)
+        strips.append([x + width / 2, source_net, dummy, width, 1])
+        x = snap(x + width)
         pads.append((first_gate, second_gate + length, gate, dummy))
-        previous = (gate, drain_net, source)
+        previous = (gate, drain_net, source_net)
     islands.append((island_start, x))
     if canvas is None:
         return x - x_left
@@ -186,8 +193,10 @@ def draw_row(canvas, units, x_left, y0, finger, length, lvt, bar_gap=BAR_GAP, ex
     row.strips = [(snap(s[0]), s[1], s[2], s[3], s[4]) for s in strips]
     row.pads = pads
     row.length = length
-    bar_low = (snap(y0 - bar_gap - BAR), snap(y0 - bar_gap))
-    bar_high = (snap(y1 + bar_gap), snap(y1 + bar_gap + BAR))
+    bar, li1_pad, met1_pad = bar_size(bar_rows)
+    row.bar, row.pad = bar, met1_pad
+    bar_low = (snap(y0 - bar_gap - bar), snap(y0 - bar_gap))
+    bar_high = (snap(y1 + bar_gap), snap(y1 + bar_gap + bar))
     row.pad_y = {"bottom": snap(sum(bar_low) / 2), "top": snap(sum(bar_high) / 2)}
 
     # diffusion and implants
@@ -195,7 +204,8 @@ def draw_row(canvas, units, x_left, y0, finger, length, lvt, bar_gap=BAR_GAP, ex
         canvas.box(DIFF, start, y0, end, y1)
     canvas.box(NSDM, x_left - 0.125, y0 - 0.125, x + 0.125, y1 + 0.125)
     if lvt:
-        canvas.box(LVTN, x_left - 0.18, y0 - bar_gap, x + 0.18, y1 + bar_gap)
+        margin = max(bar_gap, 0.18)
+        canvas.box(LVTN, x_left - 0.18, y0 - margin, x + 0.18, y1 + margin)
 
     # source and drain strips
     licon_y = [y0 + c for c in contact_row(finger, LICON_PITCH, CONTACT, 0.06)]
@@ -217,30 +227,37 @@ def draw_row(canvas, units, x_left, y0, finger, length, lvt, bar_gap=BAR_GAP, ex
         canvas.box(MET1, xc - width / 2 + 0.01, y0 - extension, xc + width / 2 - 0.01, y1 + extension)
 
     # gate fingers, bars and pads at both ends
+    # Over wide source strips the bars reach past the outer fingers, leaving
+    # poly spacing between neighbours, to hold more poly contacts.
+    overhang = snap((source - POLY_SPACE) / 2 - 0.005) if wide_source else 0.0
+    licon_rows = centred(bar_rows, LICON_PITCH)
+    mcon_rows = centred(bar_rows, MCON_PITCH)
     row.pad_cuts = []
     for left, right, gate, dummy in pads:
         canvas.box(POLY, left, bar_low[0], left + length, bar_high[1])
         canvas.box(POLY, right - length, bar_low[0], right, bar_high[1])
-        width = right - left
-        licon_x = [left + c for c in contact_row(width, LICON_PITCH, CONTACT, 0.08)]
-        mcon_x = [left + c for c in contact_row(width, MCON_PITCH, CONTACT, 0.21)]
-        row.pad_cuts.append((len(licon_x) * 2, len(mcon_x) * 2,
+        bar_left = left - overhang
+        width = right - left + 2 * overhang
+        licon_x = [bar_left + c for c in contact_row(width, LICON_PITCH, CONTACT, 0.08)]
+        mcon_x = [bar_left + c for c in contact_row(width, MCON_PITCH, CONTACT, 0.21)]
+        row.pad_cuts.append((len(licon_x) * bar_rows, len(mcon_x) * bar_rows,
                              max(0.0, (licon_x[0] - 0.085) - (left + length / 2))))
         for low, high in (bar_low, bar_high):
             yc = snap((low + high) / 2)
-            canvas.box(POLY, left, low, right, high)
+            canvas.box(POLY, bar_left, low, bar_left + width, high)
             for xc in licon_x:
-                for dy in (-LICON_PITCH / 2, LICON_PITCH / 2):
+                for dy in licon_rows:
                     canvas.square(LICON, xc, yc + dy, CONTACT)
-            canvas.box(LI1, licon_x[0] - 0.165, yc - PAD, licon_x[-1] + 0.165, yc + PAD)
+            canvas.box(LI1, licon_x[0] - 0.165, yc - li1_pad, licon_x[-1] + 0.165, yc + li1_pad)
             for xc in mcon_x:
-                for dy in (-MCON_PITCH / 2, MCON_PITCH / 2):
+                for dy in mcon_rows:
                     canvas.square(MCON, xc, yc + dy, CONTACT)
-            canvas.box(MET1, mcon_x[0] - 0.145, yc - PAD, mcon_x[-1] + 0.145, yc + PAD)
+            canvas.box(MET1, mcon_x[0] - 0.145, yc - met1_pad, mcon_x[-1] + 0.145, yc + met1_pad)
 
     # poly contact implant
     for yc in row.pad_y.values():
-        canvas.box(NPC, x_left, yc - LICON_PITCH / 2 - 0.185, x, yc + LICON_PITCH / 2 + 0.185)
+        reach = max(licon_rows) + 0.185
+        canvas.box(NPC, x_left, yc - reach, x, yc + reach)
     return row
 
 
@@ -385,14 +402,14 @@ def gate_end(row, gate, side, track_feed, fingers):
     points = []
     per_unit = []
     for left, right, (licon, mcon, lateral) in units:
-        contact = LICON_POLY / licon + MCON_CUT / mcon + VIA1_CUT / 2
-        stub_ohm = MET12_SHEET * stub / 0.26
-        bar = POLY_SHEET * lateral / BAR / 2
+        contact = LICON_POLY / licon + MCON_CUT / mcon + VIA1_CUT / row.stub_cuts
+        stub_ohm = MET12_SHEET * stub / row.stub_width
+        bar = POLY_SHEET * lateral / row.bar / 2
         neck = POLY_SHEET * row.bar_gap / row.length / 2
         per_unit.append(contact + stub_ohm + bar + neck)
         points.append(((left + right) / 2, 1 / len(units)))
     units_parallel = sum((1 / len(units)) ** 2 * r for r in per_unit)
-    track = bus_effective(points, track_feed, MET12_SHEET / TRACK)
+    track = bus_effective(points, track_feed, MET12_SHEET / row.track)
     return units_parallel + track
 
 
@@ -421,21 +438,30 @@ def build(path):
     m3_units = [DUMMY] + m3_side + [(g, "dn", "cn", d) for g, _, _, d in m3_side] + [DUMMY]
 
     # rows, bottom to top
-    # The M1 and M2 rows stretch their straps past the diffusion so that every
-    # bus holds two via1 cuts a strip. M1's bars sit 0.03 um further out to
-    # keep met1 spacing to the pads. M2's drain strips carry two contact
-    # columns, because one column alone (4.4 ohm) nearly fills its budget.
-    # (units, device, bus slots, bottom tracks, top tracks, sources to rails, bar gap, extension, wide drain)
+    # The M1 row stretches its straps past the diffusion so that every bus
+    # holds two via1 cuts a strip, and its bars sit 0.03 um further out to keep
+    # met1 spacing to the pads. M2's drain strips carry two contact columns,
+    # because one column alone nearly fills the drain budget. M2's wide source
+    # strips and four contact rows widen its gate bars, and its straps stop at
+    # the diffusion so the bars can sit 0.15 um from it. Its 3.75 um fingers
+    # leave only about 7 ohm of its gate budget for the bars and tracks.
     plan = []
     for _ in range(aux_rows):
-        plan.append((aux_units, aux, ["iaux", "auxs"], [], ["iaux"], True, BAR_GAP, 0.0, False))
-    plan.append((m2_units, m2, ["dp", "auxs", "dn"], ["cp", "cn"], ["cn", "cp"], False, BAR_GAP, 0.125, True))
-    plan.append((m3_units, m3, ["cp/cn", "dp/dn"], ["vcas"], ["vcas"], False, BAR_GAP, 0.0, False))
-    plan.append((m1_units, m1, ["cp", "srcp", "srcn", "cn"], ["gp", "gn"], ["gp", "gn"], False, 0.28, 0.155, False))
+        plan.append(dict(units=aux_units, device=aux, slots=["iaux", "auxs"], low=[], high=["iaux"],
+                         to_rails=True))
+    plan.append(dict(units=m2_units, device=m2, slots=["dp", "auxs", "dn"], low=["cp", "cn"], high=["cp", "cn"],
+                     bar_gap=0.15, wide_drain=True, wide_source=True, bar_rows=4, track=1.0))
+    plan.append(dict(units=m3_units, device=m3, slots=["cp/cn", "dp/dn"], low=["vcas"], high=["vcas"]))
+    plan.append(dict(units=m1_units, device=m1, slots=["cp", "srcp", "srcn", "cn"], low=["gp", "gn"],
+                     high=["gp", "gn"], bar_gap=0.28, extension=0.155))
     for _ in range(main_rows):
-        plan.append((main_units, main, ["imain", "tail"], [], ["imain"], True, BAR_GAP, 0.0, False))
+        plan.append(dict(units=main_units, device=main, slots=["imain", "tail"], low=[], high=["imain"],
+                         to_rails=True))
 
-    half = max(row_width(p[0], p[1]["length"], p[8]) for p in plan) / 2
+    def strip_options(entry):
+        return {"wide_drain": entry.get("wide_drain", False), "wide_source": entry.get("wide_source", False)}
+
+    half = max(row_width(p["units"], p["device"]["length"], **strip_options(p)) for p in plan) / 2
     ring_x = snap(half + 1.5)
 
     # stack the rows between tap rails
@@ -444,28 +470,37 @@ def build(path):
     rows = []
     rail_top = 0.0
     rails.append(rail_top - RAIL / 2)
-    for units, dev, slots, low_tracks, high_tracks, to_rails, bar_gap, extension, wide in plan:
+    for entry in plan:
+        units, dev, slots = entry["units"], entry["device"], entry["slots"]
+        low_tracks, high_tracks = entry["low"], entry["high"]
+        to_rails = entry.get("to_rails", False)
+        bar_gap = entry.get("bar_gap", BAR_GAP)
+        extension = entry.get("extension", 0.0)
+        bar_rows = entry.get("bar_rows", 2)
+        bar, _, pad = bar_size(bar_rows)
+        track = entry.get("track", TRACK)
+        track_pitch = track + TRACK_SPACE
         rail_below = rail_top
-        y = rail_top + 0.5
+        y = rail_top + 0.21 + track / 2
         track_y = {}
         for net in low_tracks:
             track_y.setdefault(("bottom", net), snap(y))
-            y += TRACK_PITCH
+            y += track_pitch
         if low_tracks:
-            y0 = snap(y - TRACK_PITCH + TRACK / 2 + 0.3 + bar_gap + BAR / 2 + PAD)
+            y0 = snap(y - track_pitch + track / 2 + 0.3 + bar_gap + bar / 2 + pad)
         else:
             y0 = snap(rail_top + 1.2)
-        width = row_width(units, dev["length"], wide)
+        width = row_width(units, dev["length"], **strip_options(entry))
         row = draw_row(canvas, units, -width / 2, y0, dev["finger"], dev["length"], dev["lvt"],
-                       bar_gap, extension, wide)
-        y = row.pad_y["top"] + PAD + 0.3 + TRACK / 2
+                       bar_gap, extension, bar_rows=bar_rows, **strip_options(entry))
+        y = row.pad_y["top"] + pad + 0.3 + track / 2
         for net in high_tracks:
             track_y[("top", net)] = snap(y)
-            y += TRACK_PITCH
+            y += track_pitch
         if high_tracks:
-            rail_next = snap(y - TRACK_PITCH + 0.5 + RAIL / 2)
+            rail_next = snap(y - track_pitch + track / 2 + 0.21 + RAIL / 2)
         else:
-            rail_next = snap(row.pad_y["top"] + PAD + 0.6 + RAIL / 2)
+            rail_next = snap(row.pad_y["top"] + pad + 0.6 + RAIL / 2)
         rails.append(rail_next)
         rail_top = snap(rail_next + RAIL / 2)
 
@@ -486,6 +521,7 @@ def build(path):
             for net in slot.split("/"):
                 bus_y[net] = snap(yc)
         row.bus_width = bus_width
+        row.bus_span = (snap(low), snap(low + span))
         row.via1_cuts = {net: via1_rows(bus_width) for net in bus_y}
         for xc, net, dummy, strip, _ in row.strips:
             if net in bus_y and not dummy:
@@ -497,7 +533,11 @@ def build(path):
                     for dy in centred(row.via1_cuts[net], VIA1_PITCH):
                         canvas.square(VIA1, xc + dx, bus_y[net] + dy, VIA1_SIZE)
 
-        # gate stubs to the tracks, two via1 cuts each
+        # gate stubs to the tracks
+        row.track = track
+        columns = 2 if track > TRACK else 1
+        row.stub_width = (columns - 1) * VIA1_PITCH + 0.26
+        row.stub_cuts = columns * via1_rows(track)
         for left, right, gate, dummy in row.pads:
             if dummy:
                 continue
@@ -507,21 +547,24 @@ def build(path):
                     continue
                 yt = track_y[(side, gate)]
                 yp = row.pad_y[side]
-                canvas.box(MET1, xc - 0.13, yp, xc + 0.13, yt + sign * 0.32)
-                for dy in centred(2, VIA1_PITCH):
-                    canvas.square(VIA1, xc, yt + dy, VIA1_SIZE)
-                met2.setdefault((gate, yt), {"x": [], "w": TRACK})["x"].append(xc)
+                end = yt + sign * (track / 2 + 0.03)
+                canvas.box(MET1, xc - row.stub_width / 2, yp, xc + row.stub_width / 2, end)
+                for dx in centred(columns, VIA1_PITCH):
+                    for dy in centred(via1_rows(track), VIA1_PITCH):
+                        canvas.square(VIA1, xc + dx, yt + dy, VIA1_SIZE)
+                reach = max(centred(columns, VIA1_PITCH))
+                met2.setdefault((gate, yt), {"x": [], "w": track})["x"] += [xc - reach, xc + reach]
 
         # dummies and grounded sources down to the rails
         for xc, net, dummy, strip, _ in row.strips:
             if dummy or (to_rails and net == "vss"):
                 low = rail_below - 0.1
-                high = rail_next - RAIL / 2 + 0.1 if to_rails else row.pad_y["top"] + PAD
+                high = rail_next - RAIL / 2 + 0.1 if to_rails else row.pad_y["top"] + pad
                 canvas.box(MET1, xc - strip / 2 + 0.01, low, xc + strip / 2 - 0.01, high)
         for left, right, gate, dummy in row.pads:
             if dummy:
                 for yc in row.pad_y.values():
-                    canvas.box(MET1, left - 0.13, yc - PAD, right + 0.13, yc + PAD)
+                    canvas.box(MET1, left - 0.13, yc - pad, right + 0.13, yc + pad)
 
         row.bus_y = bus_y
         row.track_y = track_y
@@ -546,8 +589,9 @@ def build(path):
     link_width = 4.0
     link_x = snap(m1_reach + link_width / 2 + 0.3)
     gate_x = snap(link_x + link_width / 2 + 1.0)
-    tap_x = snap(m2_reach + 1.0)
-    assert tap_x + 0.5 + 0.3 <= link_x - link_width / 2, "the M2 gate tap must stay clear of the M1 link"
+    tap_width = 2.0
+    tap_x = snap(m2_reach + 0.5 + tap_width / 2)
+    assert tap_x + tap_width / 2 + 0.3 <= link_x - link_width / 2, "the M2 gate tap must stay clear of the M1 link"
     trunks = []
     trunks.append(("auxs", 0.0, 1.0, [(r, "bus", "auxs") for r in aux_list] + [(m2_row, "bus", "auxs")]))
     trunks.append(("iaux", 1.5, 1.0, [(r, "bus", "iaux") for r in aux_list]
@@ -559,18 +603,26 @@ def build(path):
         trunks.append(("tail", 1.5, 1.0, [(r, "bus", "tail") for r in main_list]))
     for sign, side in ((-1, "p"), (1, "n")):
         trunks.append(("d" + side, sign * drain_x, 2.0, [(m2_row, "bus", "d" + side), (m3_row, "bus", "d" + side)]))
-        trunks.append(("c" + side, sign * link_x, link_width, [(m3_row, "bus", "c" + side), (m1_row, "bus", "c" + side)]))
-        trunks.append(("c" + side, sign * tap_x, 1.0, [(m2_row, "bottom", "c" + side), (m2_row, "top", "c" + side),
-                                                       (m3_row, "bus", "c" + side)]))
+        trunks.append(("c" + side, sign * link_x, link_width,
+                       [(m3_row, "bus", "c" + side), (m1_row, "pad", "c" + side)]))
+        trunks.append(("c" + side, sign * tap_x, tap_width,
+                       [(m2_row, "bottom", "c" + side), (m2_row, "top", "c" + side), (m3_row, "bus", "c" + side)]))
         trunks.append(("g" + side, sign * gate_x, 1.0, [(m1_row, "bottom", "g" + side), (m1_row, "top", "g" + side)]))
     via2_cuts = {}
     for net, xc, trunk_width, points in trunks:
         xc = snap(xc)
         ys = []
         for row, where, name in points:
-            yc = row.bus_y[name] if where == "bus" else row.track_y[(where, name)]
+            yc = row.bus_y[name] if where in ("bus", "pad") else row.track_y[(where, name)]
             segment = met2[(net, yc)]
             segment["x"] += [xc - trunk_width / 2 + 0.16, xc + trunk_width / 2 - 0.16]
+            if where == "pad":
+                # fill the bus span beside the row, for a deeper via2 array
+                low, high = row.bus_span
+                canvas.box(MET2, xc - trunk_width / 2, low, xc + trunk_width / 2, high)
+                via2_cuts[(net, xc, yc)] = via2_array(canvas, xc, (low + high) / 2, high - low, trunk_width)
+                ys.append(((low + high) / 2, high - low))
+                continue
             via2_cuts[(net, xc, yc)] = via2_array(canvas, xc, yc, segment["w"], trunk_width)
             ys.append((yc, segment["w"]))
         low = min(y - w / 2 for y, w in ys)
@@ -602,6 +654,12 @@ def build(path):
         for dx in centred(count, VIA2_PITCH):
             canvas.square(VIA2, centre + dx, yc, VIA2_SIZE)
     overlays = {net: [(min(x), max(x), MET3_SHEET / overlay_width)] for net, x in overlays.items()}
+
+    # the link pads widen the drain buses between the links and the row
+    pad_height = m1_row.bus_span[1] - m1_row.bus_span[0]
+    for sign, side in ((-1, "p"), (1, "n")):
+        edges = sorted((sign * link_x, sign * (link_x - link_width / 2)))
+        overlays["c" + side].append((edges[0], edges[1], MET12_SHEET / (pad_height - m1_row.bus_width)))
 
     # met2 buses and tracks
     for (net, yc), segment in met2.items():
@@ -640,7 +698,8 @@ def build(path):
     # resistance estimates per side, nominal sheet and contact values
     geometry = {"m1": m1_row, "m2": m2_row, "m3": m3_row, "via2": via2_cuts,
                 "drain_x": drain_x, "link_x": link_x, "link_width": link_width,
-                "gate_x": gate_x, "tap_x": tap_x, "overlays": overlays, "m1_fingers": m1["fingers"], "m2_fingers": m2["fingers"]}
+                "gate_x": gate_x, "tap_x": tap_x, "tap_width": tap_width, "overlays": overlays,
+                "m1_fingers": m1["fingers"], "m2_fingers": m2["fingers"]}
     figures = {}
     for sign, side in ((-1, "p"), (1, "n")):
         for name, value in resistances(geometry, sign, side).items():
@@ -690,9 +749,10 @@ def resistances(g, sign, side):
     cut_tap, y_tap = via2(cascode, tap_x, m3, "bus")
     cut_top, y_top = via2(cascode, tap_x, m2, "top")
     cut_bottom, y_bottom = via2(cascode, tap_x, m2, "bottom")
-    top = gate_end(m2, cascode, "top", tap_x, g["m2_fingers"]) + cut_top + trunk_ohm(abs(y_tap - y_top), 1.0)
+    top = gate_end(m2, cascode, "top", tap_x, g["m2_fingers"]) + cut_top \
+        + trunk_ohm(abs(y_tap - y_top), g["tap_width"])
     bottom = gate_end(m2, cascode, "bottom", tap_x, g["m2_fingers"]) + cut_bottom \
-        + trunk_ohm(abs(y_tap - y_bottom), 1.0)
+        + trunk_ohm(abs(y_tap - y_bottom), g["tap_width"])
     m2_gate = cut_tap + top * bottom / (top + bottom) + finger_distributed(m2, g["m2_fingers"])
 
     # M2 drains to the port on the M3 drain bus

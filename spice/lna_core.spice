@@ -12,8 +12,10 @@ XM3P dp vcas cp vss sky130_fd_pr__nfet_01v8_lvt w=280 l=0.15 nf=56 ad=40.6 as=41
 XM3N dn vcas cn vss sky130_fd_pr__nfet_01v8_lvt w=280 l=0.15 nf=56 ad=40.6 as=41.3 pd=324.5 ps=330
 
 * auxiliary pair, gate on its own side's cascode node, drain on its own side's drain
-XM2P dp cp auxs vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=12 ad=9.3 as=5.075 pd=37.44 ps=39.06 $ 30 um keeps the slow-process aux current within the DAC range
-XM2N dn cn auxs vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=12 ad=9.3 as=5.075 pd=37.44 ps=39.06
+* Fingers of 3.75 um need about 10 mV less VGS than 2.5 um ones in the extracted
+* core, and that VDS goes to the auxiliary tail at ss_cold.
+XM2P dp cp auxs vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=8 ad=9.3 as=11.625 pd=34.96 ps=43.7 $ 30 um keeps the slow-process aux current within the DAC range
+XM2N dn cn auxs vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=8 ad=9.3 as=11.625 pd=34.96 ps=43.7
 
 * main tail mirror, 44 to 1 by width, about 40 to 1 at the tail's VDS
 XMMR imain imain vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3

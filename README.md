@@ -100,9 +100,9 @@ python3 -m pip install -r requirements.txt && make test
 
 ![lna_core layout](doc/layout.png)
 
-The core is drawn by `layout/lna_core.py`, a klayout.db script. `make layout` writes `build/gds/lna_core.gds` (GDS files are not committed), and `make layout-png` redraws `doc/layout.png`. The cell is 81.65 by 85.50 um, 6981 um².
+The core is drawn by `layout/lna_core.py`, a klayout.db script. `make layout` writes `build/gds/lna_core.gds` (GDS files are not committed), and `make layout-png` redraws `doc/layout.png`. The cell is 81.65 by 86.11 um, 7031 um².
 
-From the bottom up, the rows hold the auxiliary tail mirror (four rows, with the XMAR fingers spread evenly among the XMAT fingers), the auxiliary pair M2P/N, the cascodes M3P/N (P left, N right), the main pair M1P/N and the main tail mirror with XMMR in its centre. M1 and M2 are interdigitated, and each row is the mirror image of itself about the vertical centre line with P and N exchanged, so the P and N nets get the same wiring. Every row ends in dummies tied to vss. A substrate tap rail runs between every two rows and joins the ring around the cell, which is vss. The RF fingers are 5 um wide and contacted at both ends, which gives about 17 ohm of gate resistance a side for M1 (the estimate is in the script). Extraction is C only and leaves it out.
+From the bottom up, the rows hold the auxiliary tail mirror (four rows, with the XMAR fingers spread evenly among the XMAT fingers), the auxiliary pair M2P/N, the cascodes M3P/N (P left, N right), the main pair M1P/N and the main tail mirror with XMMR in its centre. M1 and M2 are interdigitated, and each row is the mirror image of itself about the vertical centre line with P and N exchanged, so the P and N nets get the same wiring. Every row ends in dummies tied to vss. A substrate tap rail runs between every two rows and joins the ring around the cell, which is vss. The RF fingers are contacted at both ends. M1's are 2.5 um wide, M2's 3.75 um and M3's 5 um. `make layout` prints the script's wiring resistance estimates (M1 gate 10.9 ohm a side), and `tests/test_layout_resistance.py` holds them to their budgets. Extraction is C only and leaves it out.
 
 The device table at the top of the script follows `spice/lna_core.spice`. When you change a size, change both and rerun `make layout`. Finger counts must be even, and the reference and output of a mirror must keep one finger width and length.
 
