@@ -4,7 +4,7 @@ CONFIG := signoff/apd_lna.toml
 BENCHES := sparam noise twotone linearizer cmrr powerup function trim model
 PYTHON := python3
 
-.PHONY: all tt test signoff sweep touchstone settled tolerance compression model-sweep curves pending clean layout layout-png model
+.PHONY: all tt test signoff sweep touchstone settled tolerance tracking compression model-sweep curves pending clean layout layout-png model
 
 all: test tt
 
@@ -58,6 +58,12 @@ settled: layout
 tolerance: layout
 	signoff extract signoff/lna_core.toml lna_core
 	$(PYTHON) doc/twotone_tolerance.py
+
+# S21 and IIP3 with the drawn constant-gm bias and with an ideal source, every corner and crossing
+tracking: layout
+	signoff extract signoff/lna_core.toml lna_core
+	signoff extract signoff/bias_cgm.toml bias_cgm
+	$(PYTHON) doc/bias_tracking.py
 
 # single-tone compression at tt, extracted core
 compression: layout

@@ -11,8 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 COMBINED = LIBRARY.parent
 LIMITS = ROOT / "signoff/apd_lna.limits.toml"
+CROSSINGS = ROOT / "signoff/crossings.toml"
 MODEL_FILES = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
 EXTRACTED_CORE = ROOT / "build/extracted/lna_core.spice"
+EXTRACTED_BIAS = ROOT / "build/extracted/bias_cgm.spice"
 SCHEMATIC_CELLS = ("gate_bias", "bias_cgm", "bias_ptat")
 PROJECT_PARTS = ("lna_top", "lumped", "trim_table")
 WATCHED = ("spice", "benches", "layout", "measure", "analysis")
@@ -41,14 +43,16 @@ def typical_header():
 
 
 def corner_header(name):
-    """Model includes, temperature and parameters of a locked corner, as signoff writes them.
+    """Model includes, temperature and parameters of a locked corner or a crossing, as signoff writes them.
 
     The continuous model files are included one by one, which is much faster
     than the library's .lib sections.
     """
-    corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text()).get("corner", [])}
+    corners = {}
+    for source in (LIMITS, CROSSINGS):
+        corners |= {corner["name"]: corner for corner in tomllib.loads(source.read_text()).get("corner", [])}
     if name not in corners:
-        raise RunError(f"no corner {name} in {LIMITS.relative_to(ROOT)}")
+        raise RunError(f"no corner {name} in {LIMITS.relative_to(ROOT)} or {CROSSINGS.relative_to(ROOT)}")
     corner = corners[name]
     process = corner["process"]
     res = corner.get("res", "typical")
@@ -78,6 +82,13 @@ def extracted_core():
     if not EXTRACTED_CORE.exists():
         raise RunError(f"{EXTRACTED_CORE} is missing; run make layout and signoff extract first")
     return f".include {EXTRACTED_CORE}"
+
+
+def extracted_bias():
+    """The .include line that defines bias_cgm from its extraction."""
+    if not EXTRACTED_BIAS.exists():
+        raise RunError(f"{EXTRACTED_BIAS} is missing; run make layout and signoff extract first")
+    return f".include {EXTRACTED_BIAS}"
 
 
 def project_includes():
