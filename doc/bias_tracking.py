@@ -3,6 +3,7 @@
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -88,7 +89,7 @@ def twotone_body():
 def twotone_options():
     """The deck's own .options lines, as the record quotes them."""
     found = re.findall(r"^\.options?\b.*$", (ROOT / "benches/twotone.sp").read_text(), flags=re.M | re.I)
-    return "; ".join(line.strip() for line in found) or "none (ngspice defaults)"
+    return "; ".join(line.strip() for line in found) or "no .options line, so the ngspice defaults"
 
 
 def deck(condition, variant, bench, current):
@@ -261,7 +262,7 @@ def main():
         ]
     sentences = spread_sentences(results, names)
     if sentences:
-        lines += ["", " ".join(sentences)]
+        lines += ["", *textwrap.wrap(" ".join(sentences), 80)]
     if failed or missing:
         lines += ["", "These runs failed to simulate or to measure, or were not run:", ""]
         lines += [f"- {condition}, {variant}, {bench}: {error}" for (condition, variant, bench), error in failed.items()]
