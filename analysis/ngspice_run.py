@@ -15,8 +15,11 @@ def run_deck(folder, timeout):
     return code
 
 
-def run_deck_timed(folder, timeout):
-    """As run_deck, and also the CPU seconds (user and system) that ngspice took."""
+def run_deck_timed(folder, timeout=None):
+    """As run_deck, and also the CPU seconds (user and system) that ngspice took.
+
+    With timeout None the run is bounded only by its own analyses.
+    """
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     with open(folder / "run.log", "w") as log:
@@ -24,13 +27,15 @@ def run_deck_timed(folder, timeout):
                                    stderr=subprocess.STDOUT, env=environment)
 
         # Wait with wait4 for this child's own resource usage; the timer kills only this process.
-        timer = threading.Timer(timeout, process.kill)
-        timer.start()
+        timer = threading.Timer(timeout, process.kill) if timeout is not None else None
+        if timer:
+            timer.start()
         try:
             _, status, usage = os.wait4(process.pid, 0)
         finally:
-            timed_out = not timer.is_alive()
-            timer.cancel()
+            timed_out = timer is not None and not timer.is_alive()
+            if timer:
+                timer.cancel()
     process.returncode = os.waitstatus_to_exitcode(status)
     if timed_out:
         raise subprocess.TimeoutExpired(["ngspice", "-b", "run.sp"], timeout)

@@ -102,6 +102,30 @@ def bench_reltol(bench):
     return float(found[0])
 
 
+def bench_step(bench):
+    """The maximum time step of a bench's transients, each written 'tran STEP STOP 0 STEP'."""
+    text = (ROOT / "benches" / bench).read_text()
+    lines = re.findall(r"^[ \t]*tran .*$", text, flags=re.M)
+    steps = set()
+    for line in lines:
+        match = re.fullmatch(r"[ \t]*tran (\S+) \S+ 0 (\S+)", line)
+        if not match or match.group(1) != match.group(2):
+            raise RunError(f"{bench}: the transient '{line.strip()}' is not of the form 'tran STEP STOP 0 STEP'")
+        steps.add(match.group(1))
+    if len(steps) != 1:
+        raise RunError(f"{bench}: expected transients of one step, found {sorted(steps) or 'none'}")
+    return spice_number(steps.pop())
+
+
+def spice_number(text):
+    """A number with an optional SPICE scale suffix (2p, 30n, 1.5meg)."""
+    match = re.fullmatch(r"([0-9.]+(?:[eE][+-]?[0-9]+)?)(meg|[fpnumk])?", text.lower())
+    if not match:
+        raise RunError(f"'{text}' is not a number")
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, None: 1.0}
+    return float(match.group(1)) * scales[match.group(2)]
+
+
 def substitute(text, old, new, what):
     """Replace exactly one occurrence, so that a changed bench stops the run."""
     count = text.count(old)

@@ -21,7 +21,7 @@ PORTS = ("gp", "gn", "srcp", "srcn", "tail", "cp", "cn", "dp", "dn", "imain", "i
 NODES = PORTS + ("auxs",)
 TOP_NODES = {"gp": "gatep", "gn": "gaten"}
 FREQUENCY = 2.1e9
-WORKERS = 3
+WORKERS = 2
 
 # The sweep at the bias drain voltage counts this many times more in a fit.
 BIAS_WEIGHT = 4.0
@@ -359,10 +359,12 @@ def main():
         ("dc", lambda: run(run_dir / "dc", dc_deck(header, probe, bias, sweep_plan(bias)))),
         ("ac", lambda: run(run_dir / "ac", ac_deck(header, probe, bias))),
     ]
+
+    # Start the long transistor two-tone first; the two short runs share the other worker.
     if not fit_only:
-        jobs.append(("transistors", lambda: run(run_dir / "transistors",
-                                                lna_deck("two-tone, transistor core", header, netlist,
-                                                         test_level=True))))
+        jobs.insert(0, ("transistors", lambda: run(run_dir / "transistors",
+                                                   lna_deck("two-tone, transistor core", header, netlist,
+                                                            test_level=True))))
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = [(name, pool.submit(job)) for name, job in jobs]
         for name, future in futures:

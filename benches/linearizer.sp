@@ -29,6 +29,9 @@ Rsn en inn 50
 Xdut inp inn outp outn vdd vss trim0 trim1 trim2 aux_en lna_top
 Rload outp outn 100
 
+* With the 8 ps step of the transients, IIP3 and IM3 move 0.1 dB or less
+* at ten times tighter reltol or half the step (Two-tone tolerance)
+.options reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames
@@ -37,7 +40,7 @@ set wr_vecnames
 ac lin 7 1.95e9 2.25e9
 let gain = v(outp) - v(outn)
 wrdata linearizer_on_ac.dat gain
-tran 2p 30n 0 2p
+tran 8p 30n 0 8p
 let vout = v(outp) - v(outn)
 wrdata linearizer_on_tran.dat vout
 
@@ -47,7 +50,7 @@ reset
 ac lin 7 1.95e9 2.25e9
 let gain = v(outp) - v(outn)
 wrdata linearizer_off_ac.dat gain
-tran 2p 30n 0 2p
+tran 8p 30n 0 8p
 let vout = v(outp) - v(outn)
 wrdata linearizer_off_tran.dat vout
 .endc

@@ -32,6 +32,9 @@ Rsn en inn 50
 Xdut inp inn outp outn vdd vss trim0 trim1 trim2 aux_en lna_top
 Rload outp outn 100
 
+* With the 8 ps step of the transients, IIP3 and IM3 move 0.1 dB or less
+* at ten times tighter reltol or half the step (Two-tone tolerance)
+.options reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames
@@ -42,7 +45,7 @@ let gain = v(outp) - v(outn)
 wrdata twotone_ac.dat gain
 
 * test level
-tran 2p 30n 0 2p
+tran 8p 30n 0 8p
 let vout = v(outp) - v(outn)
 wrdata twotone_tran.dat vout
 
@@ -50,7 +53,7 @@ wrdata twotone_tran.dat vout
 if slope_run > 0
   alterparam pin = -35
   reset
-  tran 2p 30n 0 2p
+  tran 8p 30n 0 8p
   let vout = v(outp) - v(outn)
   wrdata twotone_low.dat vout
 end

@@ -126,7 +126,7 @@ are hand estimates; those in D1 to D9 and E1 to E4 are schematic runs.
      - The simulator's floor must sit below the IM3 being measured (about
        -56 dBc at +3 dBm IIP3).
      - minor
-     - The two-tone step is 2 ps, and the measurement is tested on a linear
+     - The two-tone step is 8 ps, and the measurement is tested on a linear
        fixture under the same settings, which must show IM3 below -90 dBc.
      - tests/test_twotone.py (linear fixture)
    * - S1

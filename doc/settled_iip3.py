@@ -13,6 +13,7 @@ from analysis.recorded_run import (  # noqa: E402
     RunError,
     bench_body,
     bench_reltol,
+    bench_step,
     extracted_core,
     run_name,
     substitute,
@@ -25,13 +26,14 @@ PIN = -25
 F1, F2 = 2.05e9, 2.15e9
 WINDOW = 20e-9
 BENCH_RELTOL = bench_reltol("twotone.sp")
+BENCH_STEP = bench_step("twotone.sp")
 TIGHT_RELTOL = BENCH_RELTOL / 10
 RUNS = (
-    ("standard", 30e-9, 2e-12, BENCH_RELTOL),
-    ("settled", 200e-9, 2e-12, BENCH_RELTOL),
-    ("half step", 200e-9, 1e-12, BENCH_RELTOL),
-    ("standard tight", 30e-9, 2e-12, TIGHT_RELTOL),
-    ("settled tight", 200e-9, 2e-12, TIGHT_RELTOL),
+    ("standard", 30e-9, BENCH_STEP, BENCH_RELTOL),
+    ("settled", 200e-9, BENCH_STEP, BENCH_RELTOL),
+    ("half step", 200e-9, BENCH_STEP / 2, BENCH_RELTOL),
+    ("standard tight", 30e-9, BENCH_STEP, TIGHT_RELTOL),
+    ("settled tight", 200e-9, BENCH_STEP, TIGHT_RELTOL),
 )
 WORKERS = 3
 WINDOW_ENDS = (30e-9, 40e-9, 50e-9, 60e-9, 80e-9, 100e-9, 150e-9, 200e-9)
@@ -43,9 +45,13 @@ def deck(stop, step, reltol):
     body = bench_body("twotone.sp")
     body = re.sub(r"^\.param pin = .*$", f".param pin = {PIN}", body, flags=re.M)
     body = substitute(body, ".param slope_run = 1\n", ".param slope_run = 0\n", "deck")
-    body = re.sub(r"^\.options? .*\n", "", body, flags=re.M | re.I)
+    body = re.sub(r"^(\*.*\n)*\.options? .*\n", "", body, flags=re.M | re.I)
     body = substitute(body, ".control\n", f".options reltol={reltol:g}\n.control\nset num_threads=1\n", "deck")
-    body = substitute(body, "tran 2p 30n 0 2p\n", f"tran {step:.6g} {stop:.6g} 0 {step:.6g}\n", "deck")
+
+    # Replace the test-level transient; the -35 dBm one is indented under its switch.
+    body, count = re.subn(r"^tran \S+ 30n 0 \S+\n", f"tran {step:.6g} {stop:.6g} 0 {step:.6g}\n", body, flags=re.M)
+    if count != 1:
+        raise RunError(f"deck: expected one test-level transient at the line start, found {count}")
     body = substitute(body, "wrdata twotone_tran.dat vout\n",
                       "let vcas_offset = v(xdut.vcas) - v(vdd)\nwrdata twotone_tran.dat vout vcas_offset\n", "deck")
     return "\n".join([f"settled two-tone IIP3, {stop * 1e9:g} ns", *typical_header(), extracted_core(), body])
@@ -174,7 +180,7 @@ def main():
             "Settling",
             "--------",
             "",
-            f"This is the 200 ns run at 2 ps, analysed over the {WINDOW * 1e9:g} ns window that ends at each time.",
+            f"This is the 200 ns run at {BENCH_STEP * 1e12:g} ps, analysed over the {WINDOW * 1e9:g} ns window that ends at each time.",
             "The window that ends at 30 ns is the standard run's.",
             "",
             ".. list-table::",

@@ -1,8 +1,11 @@
 """Two-tone tolerance ladder at tt and ff_cold, extracted core"""
 
+import hashlib
+import json
+import math
 import re
-import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -13,6 +16,8 @@ from analysis.ngspice_run import run_deck_timed  # noqa: E402
 from analysis.recorded_run import (  # noqa: E402
     RunError,
     bench_body,
+    bench_reltol,
+    bench_step,
     corner_header,
     extracted_core,
     run_name,
@@ -24,18 +29,28 @@ from measure.wrdata import MeasureError  # noqa: E402
 CORNERS = ("tt", "ff_cold")
 PIN, SLOPE_PIN = -25, -35
 F1, F2 = 2.05e9, 2.15e9
-BENCH_STEP = 2e-12
 SETTINGS = (
+    (1e-3, 16e-12),
+    (1e-3, 8e-12),
+    (1e-3, 4e-12),
     (1e-3, 2e-12),
+    (1e-3, 1e-12),
+    (1e-4, 16e-12),
+    (1e-4, 8e-12),
+    (1e-4, 4e-12),
     (1e-4, 2e-12),
-    (1e-5, 2e-12),
-    (1e-6, 2e-12),
     (1e-4, 1e-12),
+    (1e-5, 2e-12),
     (1e-5, 1e-12),
+    (1e-6, 2e-12),
 )
 LIMIT_DB = 0.1
+
+# finest setting on the ladder, shown for scale only
+REFERENCE = (1e-5, 1e-12)
 WORKERS = 2
 RUN_FOLDER = ROOT / "build/twotone_tolerance"
+BENCHES = ("twotone.sp", "linearizer.sp")
 
 # figures compared between settings, all in dB or dBm
 COMPARED = (
@@ -51,7 +66,7 @@ COMPARED = (
 def deck(corner, reltol, step):
     """The twotone bench at a corner, with its own tolerance and step replaced."""
     body = bench_body("twotone.sp")
-    body = re.sub(r"^\.options? .*\n", "", body, flags=re.M | re.I)
+    body = re.sub(r"^(\*.*\n)*\.options? .*\n", "", body, flags=re.M | re.I)
     body = substitute(body, ".control\n", f".options reltol={reltol:g}\n.control\nset num_threads=1\n", "deck")
     transients = re.findall(r"^[ \t]*tran .*$", body, flags=re.M)
     if len(transients) != 2:
@@ -90,37 +105,102 @@ def largest_change(first, second):
     return changes[key], key
 
 
-def loosest_converged(changes, settings):
-    """Loosest reltol whose tenfold tighter neighbour moves no figure by more than LIMIT_DB at any corner.
-
-    changes maps (corner, reltol) to the largest change against reltol / 10;
-    a pair that is missing (failed or not run) rules that reltol out.
-    """
-    reltols = sorted({reltol for reltol, step in settings if step == BENCH_STEP}, reverse=True)
-    for reltol in reltols:
-        found = [changes.get((corner, reltol)) for corner in CORNERS]
-        if all(change is not None and change <= LIMIT_DB for change in found):
-            return reltol
+def find(settings, reltol, step):
+    """The setting of the ladder at reltol and step, or None."""
+    for setting in settings:
+        if math.isclose(setting[0], reltol, rel_tol=1e-6) and math.isclose(setting[1], step, rel_tol=1e-6):
+            return setting
     return None
+
+
+def comparisons(figures, settings):
+    """Largest changes of each corner's settings against ten times tighter reltol and against half the step.
+
+    figures maps (corner, reltol, step) to a run's figures, or to None where
+    the run failed. Each result maps (corner, setting) to (change, key) and
+    lacks the pairs whose neighbour is not on the ladder or failed.
+    """
+    tighter, halved = {}, {}
+    for corner in CORNERS:
+        for setting in settings:
+            here = figures.get((corner, *setting))
+            if here is None:
+                continue
+            for found, neighbour in ((tighter, find(settings, setting[0] / 10, setting[1])),
+                                     (halved, find(settings, setting[0], setting[1] / 2))):
+                other = figures.get((corner, *neighbour)) if neighbour else None
+                if other is not None:
+                    found[(corner, setting)] = largest_change(here, other)
+    return tighter, halved
+
+
+def converged(setting, tighter, halved):
+    """True where both changes are known and within LIMIT_DB at every corner."""
+    changes = [found.get((corner, setting)) for corner in CORNERS for found in (tighter, halved)]
+    return all(change is not None and change[0] <= LIMIT_DB for change in changes)
+
+
+def cheapest_converged(settings, tighter, halved, cost):
+    """The converged setting of least cost (CPU seconds over both corners), or None."""
+    candidates = [setting for setting in settings if converged(setting, tighter, halved)]
+    return min(candidates, key=lambda setting: cost[setting], default=None)
+
+
+def deck_key(text):
+    """Digest of a deck and of the project files it includes, the extraction among them."""
+    digest = hashlib.sha256(text.encode())
+    for path in re.findall(r"^\.include (\S+)$", text, flags=re.M):
+        if Path(path).is_relative_to(ROOT):
+            digest.update(Path(path).read_bytes())
+    return digest.hexdigest()
 
 
 def simulate(job):
     corner, reltol, step = job
     label = f"{corner} reltol {reltol:g} step {step * 1e12:g} ps"
-    folder = RUN_FOLDER / corner / f"reltol_{reltol:g}_step_{step * 1e12:g}ps"
+    folder = folder_of(corner, (reltol, step))
+    record = folder / "result.json"
     try:
+        text = deck(corner, reltol, step)
+        key = deck_key(text)
+
+        # Reuse a finished run of the same deck, circuit and extraction.
+        try:
+            result = json.loads(record.read_text())
+        except (OSError, ValueError):
+            result = {}
+        if result.get("key") == key:
+            print(f"tolerance: {label} reused from {result['finished']}", file=sys.stderr)
+            return result
+
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(deck(corner, reltol, step))
-        # Allow about ten times the slowest run seen.
-        code, cpu = run_deck_timed(folder, timeout=6000)
+        record.unlink(missing_ok=True)
+        (folder / "run.sp").write_text(text)
+        print(f"tolerance: {label} started", file=sys.stderr)
+        start = time.monotonic()
+        code, cpu = run_deck_timed(folder)
+        wall = time.monotonic() - start
         if code != 0 or re.search(r"^Error", (folder / "run.log").read_text(), re.M):
             raise RunError(f"ngspice failed (exit {code}), see {folder}/run.log")
         figures = figures_of(folder)
-    except (RunError, MeasureError, OSError, subprocess.TimeoutExpired) as error:
+    except (RunError, MeasureError, OSError) as error:
         print(f"tolerance: {label} FAILED: {error}", file=sys.stderr)
         return {"error": f"{type(error).__name__}: {error}"}
-    print(f"tolerance: {label} done in {cpu:.0f} CPU-s, IIP3 {figures['iip3_dbm']:+.3f} dBm", file=sys.stderr)
-    return {"figures": figures, "cpu": cpu}
+    print(f"tolerance: {label} done in {wall:.0f} s ({cpu:.0f} CPU-s), IIP3 {figures['iip3_dbm']:+.3f} dBm",
+          file=sys.stderr)
+    result = {"figures": figures, "cpu": cpu, "wall": wall, "key": key,
+              "finished": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())}
+    record.write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+def setting_name(setting):
+    return f"reltol {setting[0]:g}, {setting[1] * 1e12:g} ps"
+
+
+def folder_of(corner, setting):
+    reltol, step = setting
+    return RUN_FOLDER / corner / f"reltol_{reltol:g}_step_{step * 1e12:g}ps"
 
 
 def main():
@@ -136,22 +216,22 @@ def main():
     print(f"tolerance: {len(jobs)} runs in {RUN_FOLDER}, {WORKERS} at a time", file=sys.stderr)
     with ThreadPoolExecutor(WORKERS) as pool:
         results = dict(zip(order, pool.map(simulate, order)))
-    failed = {job: result["error"] for job, result in results.items() if "error" in result}
+    failed = {f"{job[0]}, {setting_name(job[1:])}": result["error"] for job, result in results.items() if "error" in result}
+    figures = {job: result.get("figures") for job, result in results.items()}
 
-    def figures(corner, reltol, step):
-        return results.get((corner, reltol, step), {}).get("figures")
-
-    # compare each reltol with ten times tighter, and each step with its half
-    changes = {}
-    for corner in CORNERS:
-        for reltol, step in SETTINGS:
-            tighter = figures(corner, reltol / 10, step)
-            here = figures(corner, reltol, step)
-            if step == BENCH_STEP and here and tighter:
-                changes[(corner, reltol)] = largest_change(here, tighter)
-    chosen = loosest_converged({key: value[0] for key, value in changes.items()}, SETTINGS)
+    # compare each setting with ten times tighter reltol and with half the step
+    tighter, halved = comparisons(figures, SETTINGS)
+    cost = {setting: sum(results[(corner, *setting)].get("cpu", math.inf) for corner in CORNERS)
+            for setting in SETTINGS}
+    chosen = cheapest_converged(SETTINGS, tighter, halved, cost)
+    try:
+        carried = {bench: (bench_reltol(bench), bench_step(bench)) for bench in BENCHES}
+    except RunError as error:
+        carried = {}
+        failed["benches"] = str(error)
 
     # write the record
+    finished = sorted(result["finished"] for result in results.values() if "finished" in result)
     lines = [
         ".. Generated by doc/twotone_tolerance.py (make tolerance); do not edit by hand.",
         "",
@@ -161,44 +241,57 @@ def main():
         "The IM3 products sit near a cancellation notch, so a small integration error",
         "moves them by much more than it moves the tones. This record runs the twotone",
         f"bench (tones of {PIN} and {SLOPE_PIN} dBm at {F1 / 1e9:g} and {F2 / 1e9:g} GHz, 30 ns, last 20 ns",
-        "analysed) at a ladder of relative tolerances and two time steps, at tt and at",
-        "ff_cold, where the upper product is deepest in its notch. The core is the",
-        "extracted layout (C only), the bias cells and lumped parts are schematics, and",
-        "the trim code is the table's. IM3 products are output powers. CPU time is that",
-        "of the whole run (the AC analysis and both transients) on one thread.",
+        "analysed) at a ladder of relative tolerances (reltol) and maximum time steps,",
+        "at tt and at ff_cold. On an earlier circuit, ngspice's default reltol of 1e-3",
+        "moved the upper product at ff_cold by 1.9 dB. The core is the extracted layout",
+        "(C only), the bias cells and lumped parts are schematics, and the trim code is",
+        "the table's. IM3 products are output powers.",
+        "Times are those of the whole run (the AC analysis and both transients) on one",
+        "thread, two runs at a time. Wall time depends on the load of the machine, so",
+        "the CPU time ranks the settings.",
         "",
-        f"Run: {name}.",
+        f"Run: {name}. Each run is in its own folder under {RUN_FOLDER.relative_to(ROOT)}, named in the",
+        "table, with its deck, log and result. A run whose deck, circuit and extraction",
+        "are unchanged since it finished is reused, and the runs finished between",
+        f"{finished[0] if finished else 'none'} and {finished[-1] if finished else 'none'}.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
         "",
         "   * - Corner",
         "     - reltol",
-        "     - Step (ps)",
+        "     - Max step (ps)",
         f"     - IIP3 at {PIN} dBm (dBm)",
         f"     - Lower IM3 at {PIN} dBm (dBm)",
         f"     - Upper IM3 at {PIN} dBm (dBm)",
+        f"     - IIP3 at {SLOPE_PIN} dBm (dBm)",
         f"     - Lower IM3 at {SLOPE_PIN} dBm (dBm)",
         f"     - Upper IM3 at {SLOPE_PIN} dBm (dBm)",
         "     - IM3 slope",
+        "     - Wall (s)",
         "     - CPU (s)",
+        "     - Folder",
     ]
     for corner in CORNERS:
-        for reltol, step in SETTINGS:
-            result = results[(corner, reltol, step)]
-            lines += [f"   * - {corner}", f"     - {reltol:g}", f"     - {step * 1e12:g}"]
+        for setting in SETTINGS:
+            result = results[(corner, *setting)]
+            folder = folder_of(corner, setting).relative_to(RUN_FOLDER)
+            lines += [f"   * - {corner}", f"     - {setting[0]:g}", f"     - {setting[1] * 1e12:g}"]
             if "error" in result:
-                lines += ["     - failed"] * 7
+                lines += ["     - failed"] * 9 + [f"     - {folder}"]
                 continue
             values = result["figures"]
             lines += [
                 f"     - {values['iip3_dbm']:+.2f}",
                 f"     - {values['low_dbm']:.2f}",
                 f"     - {values['high_dbm']:.2f}",
+                f"     - {values['slope_iip3_dbm']:+.2f}",
                 f"     - {values['slope_low_dbm']:.2f}",
                 f"     - {values['slope_high_dbm']:.2f}",
                 f"     - {values['im3_slope']:.2f}",
+                f"     - {result['wall']:.0f}",
                 f"     - {result['cpu']:.0f}",
+                f"     - {folder}",
             ]
 
     lines += [
@@ -206,54 +299,58 @@ def main():
         "Convergence",
         "-----------",
         "",
-        f"Each row gives the largest change of IIP3 or of an IM3 product, at either level, when the",
-        f"tolerance is made ten times tighter at the bench's {BENCH_STEP * 1e12:g} ps step, and when the step is",
-        "halved at the same tolerance.",
+        "Each row gives the largest change of the IIP3 or of an IM3 product, at either",
+        "level, when reltol is made ten times tighter at the same step, and when the",
+        "step is halved at the same reltol. A setting is converged where both changes are",
+        f"{LIMIT_DB:g} dB or less at both corners. A dash marks a neighbour that is not on the ladder.",
+        f"The last column gives the largest change against the finest run ({setting_name(REFERENCE)}).",
         "",
         ".. list-table::",
         "   :header-rows: 1",
         "",
         "   * - Corner",
-        "     - Against",
-        "     - Largest change (dB)",
+        "     - Setting",
+        "     - Against reltol / 10 (dB)",
         "     - In",
+        "     - Against half the step (dB)",
+        "     - In",
+        f"     - Against {setting_name(REFERENCE)} (dB)",
     ]
     labels = dict(COMPARED)
     for corner in CORNERS:
-        for reltol, step in SETTINGS:
-            if step != BENCH_STEP:
+        for setting in SETTINGS:
+            if figures[(corner, *setting)] is None:
                 continue
-            if (corner, reltol) in changes:
-                change, key = changes[(corner, reltol)]
-                lines += [f"   * - {corner}", f"     - reltol {reltol:g} against {reltol / 10:g}",
-                          f"     - {change:.3f}", f"     - {labels[key]}"]
-        for reltol, step in SETTINGS:
-            if step == BENCH_STEP:
-                continue
-            here, coarse = figures(corner, reltol, step), figures(corner, reltol, BENCH_STEP)
-            if here and coarse:
-                change, key = largest_change(coarse, here)
-                lines += [f"   * - {corner}", f"     - {BENCH_STEP * 1e12:g} ps against {step * 1e12:g} ps at reltol {reltol:g}",
-                          f"     - {change:.3f}", f"     - {labels[key]}"]
+            lines += [f"   * - {corner}", f"     - {setting_name(setting)}"]
+            for found in (tighter, halved):
+                change = found.get((corner, setting))
+                lines += [f"     - {change[0]:.3f}", f"     - {labels[change[1]]}"] if change else ["     - \\-", "     -"]
+            reference = figures.get((corner, *REFERENCE))
+            lines += [f"     - {largest_change(figures[(corner, *setting)], reference)[0]:.3f}" if reference else "     - \\-"]
 
     lines += [""]
     if chosen is None:
-        lines += [f"No tolerance on the ladder meets {LIMIT_DB:g} dB at both corners."]
+        lines += [f"No setting on the ladder is converged to {LIMIT_DB:g} dB at both corners."]
     else:
         lines += [
-            f"The loosest tolerance for which ten times tighter moves every compared figure by",
-            f"{LIMIT_DB:g} dB or less at both corners is reltol {chosen:g}. The two-tone decks (twotone and",
-            f"linearizer) carry it in their own .options line, so every bench and recorded",
-            "sweep that runs them uses it, and no other bench is slowed.",
+            f"The converged setting of least CPU time is reltol {chosen[0]:g} with a maximum step of",
+            f"{chosen[1] * 1e12:g} ps. The two-tone decks (twotone and linearizer) carry it in their own",
+            ".options line and transient lines, so every bench and recorded sweep that runs",
+            "them uses it, and no other bench is slowed. The linear fixture that tests the",
+            "twotone measurement runs the same settings.",
         ]
+        for bench, (reltol, step) in carried.items():
+            if not (math.isclose(reltol, chosen[0], rel_tol=1e-6) and math.isclose(step, chosen[1], rel_tol=1e-6)):
+                lines += ["", f"The {bench} bench carries reltol {reltol:g} and a {step * 1e12:g} ps step instead."]
+                failed[bench] = f"carries reltol {reltol:g} and {step * 1e12:g} ps, not {setting_name(chosen)}"
     if failed:
-        lines += ["", "These runs failed to simulate or to measure:", ""]
-        lines += [f"- {corner}, reltol {reltol:g}, step {step * 1e12:g} ps: {error}"
-                  for (corner, reltol, step), error in failed.items()]
+        lines += ["", "These runs or checks failed:", ""]
+        lines += [f"- {label}: {error}" for label, error in failed.items()]
     (ROOT / "doc/twotone_tolerance.rst").write_text("\n".join(lines) + "\n")
     print("tolerance: wrote doc/twotone_tolerance.rst", file=sys.stderr)
-    if failed:
-        sys.exit(f"tolerance: {len(failed)} of {len(jobs)} runs failed")
+    if chosen is None or failed:
+        sys.exit(f"tolerance: {len(failed)} runs or checks failed, chosen setting: {setting_name(chosen) if chosen else 'none'}")
+    print(f"tolerance: chosen {setting_name(chosen)}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Test-level twotone deck and the tolerance record's comparisons"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -23,7 +24,7 @@ def test_bench_switches_off_the_slope_run():
     assert ".param slope_run = 0\n" in body
     assert ".param slope_run = 1" not in body
     assert ".control\nset num_threads=1\n" in body
-    assert body.count("tran 2p 30n 0 2p") == 2
+    assert len(re.findall(r"^[ \t]*tran \S+ 30n 0 \S+$", body, flags=re.M)) == 2
 
 
 def test_deck_without_the_switch_fails():
@@ -53,16 +54,66 @@ def test_largest_change_names_its_figure():
     assert key == "high_dbm"
 
 
-def test_loosest_converged_needs_both_corners():
-    print("tolerance: the loosest reltol that holds at both corners")
-    settings = twotone_tolerance.SETTINGS
-    changes = {("tt", 1e-3): 0.05, ("ff_cold", 1e-3): 1.9,
-               ("tt", 1e-4): 0.02, ("ff_cold", 1e-4): 0.08,
-               ("tt", 1e-5): 0.01, ("ff_cold", 1e-5): 0.01}
-    assert twotone_tolerance.loosest_converged(changes, settings) == 1e-4
-    del changes[("ff_cold", 1e-4)]
-    assert twotone_tolerance.loosest_converged(changes, settings) == 1e-5
-    assert twotone_tolerance.loosest_converged({}, settings) is None
+def test_comparisons_pair_each_setting_with_its_neighbours():
+    print("tolerance: reltol / 10 and half-step neighbours on the ladder")
+    settings = ((1e-3, 2e-12), (1e-4, 2e-12), (1e-4, 1e-12))
+    runs = {("tt", 1e-3, 2e-12): figures(high_dbm=-61.9), ("tt", 1e-4, 2e-12): figures(),
+            ("tt", 1e-4, 1e-12): figures(low_dbm=-60.04),
+            ("ff_cold", 1e-3, 2e-12): figures(), ("ff_cold", 1e-4, 2e-12): None,
+            ("ff_cold", 1e-4, 1e-12): figures()}
+    tighter, halved = twotone_tolerance.comparisons(runs, settings)
+    assert tighter[("tt", (1e-3, 2e-12))] == (pytest.approx(1.9), "high_dbm")
+    assert halved[("tt", (1e-4, 2e-12))] == (pytest.approx(0.04), "low_dbm")
+    assert ("ff_cold", (1e-3, 2e-12)) not in tighter
+    assert ("tt", (1e-3, 2e-12)) not in halved
+    assert ("tt", (1e-4, 1e-12)) not in tighter and ("tt", (1e-4, 1e-12)) not in halved
+
+
+def test_cheapest_converged_needs_both_corners_and_both_neighbours():
+    print("tolerance: the cheapest setting converged at both corners")
+    loose, tight, fine = (1e-4, 2e-12), (1e-5, 2e-12), (1e-4, 1e-12)
+    settings = (loose, tight, fine)
+    cost = {loose: 100.0, tight: 300.0, fine: 200.0}
+    tighter = {(corner, setting): (0.05, "iip3_dbm") for corner in ("tt", "ff_cold") for setting in settings}
+    halved = dict(tighter)
+    assert twotone_tolerance.cheapest_converged(settings, tighter, halved, cost) == loose
+    tighter[("ff_cold", loose)] = (0.2, "high_dbm")
+    assert twotone_tolerance.cheapest_converged(settings, tighter, halved, cost) == fine
+    del halved[("tt", fine)]
+    assert twotone_tolerance.cheapest_converged(settings, tighter, halved, cost) == tight
+    assert twotone_tolerance.cheapest_converged(settings, {}, halved, cost) is None
+
+
+def test_two_tone_benches_share_their_tolerance():
+    print("recorded runs: twotone and linearizer carry one reltol and one step")
+    reltols = {bench: recorded_run.bench_reltol(bench) for bench in twotone_tolerance.BENCHES}
+    steps = {bench: recorded_run.bench_step(bench) for bench in twotone_tolerance.BENCHES}
+    assert len(set(reltols.values())) == 1, reltols
+    assert len(set(steps.values())) == 1, steps
+
+
+def test_linear_fixture_runs_the_bench_settings():
+    print("recorded runs: the linear fixture runs the twotone bench's reltol and step")
+    fixture = (ROOT / "tests/cases/linear_fixture.sp").read_text()
+    reltol = re.findall(r"^\.options?\b.*\breltol\s*=\s*([0-9.eE+-]+)", fixture, flags=re.M)
+    steps = re.findall(r"^tran (\S+) 30n 0 (\S+)$", fixture, flags=re.M)
+    assert [float(value) for value in reltol] == [pytest.approx(recorded_run.bench_reltol("twotone.sp"))]
+    assert len(steps) == 1 and steps[0][0] == steps[0][1]
+    assert recorded_run.spice_number(steps[0][0]) == pytest.approx(recorded_run.bench_step("twotone.sp"))
+
+
+def test_bench_step(tmp_path, monkeypatch):
+    print("recorded runs: the step of a bench's transients")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/one.sp").write_text("title\n.control\ntran 1p 30n 0 1p\n  tran 1p 30n 0 1p\n.endc\n")
+    (tmp_path / "benches/two.sp").write_text("title\n.control\ntran 1p 30n 0 1p\ntran 2p 30n 0 2p\n.endc\n")
+    (tmp_path / "benches/loose.sp").write_text("title\n.control\ntran 1p 30n\n.endc\n")
+    monkeypatch.setattr(recorded_run, "ROOT", tmp_path)
+    assert recorded_run.bench_step("one.sp") == pytest.approx(1e-12)
+    with pytest.raises(recorded_run.RunError, match="one step"):
+        recorded_run.bench_step("two.sp")
+    with pytest.raises(recorded_run.RunError, match="not of the form"):
+        recorded_run.bench_step("loose.sp")
 
 
 def test_bench_reltol(tmp_path, monkeypatch):

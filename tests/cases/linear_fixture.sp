@@ -34,7 +34,7 @@ let gain = v(outp) - v(outn)
 wrdata ac.txt gain
 
 * Two-tone record, raw time points without linearize
-tran 2p 30n 0 2p
+tran 8p 30n 0 8p
 let vout = v(outp) - v(outn)
 wrdata tran.txt vout
 .endc
