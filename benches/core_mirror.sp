@@ -16,13 +16,12 @@ Vsp srcp tail 0
 Vsn srcn tail 0
 
 * reference currents
-* Hold the auxiliary reference at a fixed 27 uA a code step at every corner.
-* That is about half of the present DAC's unit, so this row judges the copy
-* at a lower current than the full circuit runs. The DAC's unit moves with
+* Hold the references at their tt values at every corner: the main bias
+* cell's 123 uA and the DAC's unit of 24 uA a code step. Both move with
 * temperature and the poly corner, which only the full circuit models, and
 * the powerup bench's aux_supply row judges the tail at its real current.
-Imain vdd imain pwl(0 0 {ramp} 100u)
-Iaux vdd iref pwl(0 0 {ramp} {27u*trim_code_0})
+Imain vdd imain pwl(0 0 {ramp} 123u)
+Iaux vdd iref pwl(0 0 {ramp} {24u*trim_code_0})
 Viaux iref iaux 0
 
 * gate bias

@@ -30,14 +30,14 @@ XCTD tdamp vss sky130_fd_pr__cap_mim_m3_1 w=210 l=210 $ 170 um let the port resi
 * Tune the drain tank near 2.5 GHz, about 37 degrees inductive at 2.1 GHz.
 * The detuning turns the aux pair's drain-driven IM3 so that it cancels both
 * IM3 products; tuned to 2.1 GHz it leaves the upper product 50 degrees off.
-* Couple Ld at 0.9, so the drains see only about 1.6 nH a side in common mode.
-* The wide auxiliary mirror needs that lower even-order drain impedance to
-* cancel the upper product (k = 0.7 gives 6.3 dB of IIP3 gain at tt, not 7.6).
-XLD dp dn vdd inductor_ct l=30n k=0.9 q=10 $ large, so Lo sets the tank and Q stays low
+* Couple Ld at 0.8, so the drains see only about 3 nH a side in common mode.
+* The coupling sets the even-order drain impedance, which moves the lower
+* and upper products apart: 0.9 leaves the lower one 1 dB short at tt.
+XLD dp dn vdd inductor_ct l=30n k=0.8 q=10 $ large, so Lo sets the tank and Q stays low
 XLOP dp outp inductor_q l=11.5n q=10 $ about 400 ohm a side at 2.1 GHz with the loss of Ld
 XLON dn outn inductor_q l=11.5n q=10
-XCDP dp vss sky130_fd_pr__cap_mim_m3_1 w=10.25 l=10.25
-XCDN dn vss sky130_fd_pr__cap_mim_m3_1 w=10.25 l=10.25
+XCDP dp vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ with the extracted drains, sets the detuning
+XCDN dn vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * cascode-gate filter
 * Keep XCCAS near 0.8 pF. A stiffer vcas lets the common-mode drain resonance

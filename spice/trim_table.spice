@@ -4,16 +4,14 @@
 * together with the passive corner, because the DAC's unit current goes as 1/R.
 * process_index: 0 tt, 1 ss with passives high, 2 ff with passives low,
 * 3 ff with passives high, 4 ss with passives low.
-* Two codes are not the best of their 27 C search. ss with passives low takes
-* code 1, 0.2 dB under its best code 4, because codes 3 and up leave the
-* auxiliary tail under 100 mV of VDS at -40 C and 1.62 V. ff with passives
-* high keeps code 2, 2.2 dB under its best code 4, because codes 3 and 4 take
-* S21 at 85 C and 1.62 V under 10 dB (9.5 and 8.9 dB).
-.param trim_code_0 = 4
-.param trim_code_1 = 3
+* ss with passives high takes code 4, 0.45 dB under its best code 6. Its
+* search is flat above code 4, and each code there costs about 0.2 dB of S21
+* at 85 C (10.34 dB at code 4, 10.13 dB at code 5).
+.param trim_code_0 = 3
+.param trim_code_1 = 4
 .param trim_code_2 = 1
-.param trim_code_3 = 2
-.param trim_code_4 = 1
+.param trim_code_3 = 3
+.param trim_code_4 = 2
 .param trim_code = {process_index == 1 ? trim_code_1 : (process_index == 2 ? trim_code_2 : (process_index == 3 ? trim_code_3 : (process_index == 4 ? trim_code_4 : trim_code_0)))}
 
 * bit levels for the static trim pins
