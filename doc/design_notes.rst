@@ -653,3 +653,101 @@ instead of 2 um made the row worse (10.70 %). A lasting fix needs a lower VGS
 on M2 or M3, or a wider auxiliary mirror. Each of these moves the cascode
 node's swing or the auxiliary source's capacitance, on which the IM3
 cancellation depends.
+
+Constant-gm layout broken by the core's redraw
+-----------------------------------------------
+
+The constant-gm layout script imported its strap, track and trunk widths from
+the core's script. The redrawn core dropped two of those names and widened its
+gate track, so ``make layout`` stopped at the import. The constant-gm script
+now keeps its own strap (0.26 um), track (0.42 um) and trunk (0.50 um) widths
+and imports only the kit's layers and rule values from the core's script.
+
+Common-mode input resistance with the port resistors
+----------------------------------------------------
+
+Adding the wiring estimates at the core's ports (11 ohm on each gate, 2 ohm on
+each source, 1.3 ohm on each drain) took the common-mode input resistance
+negative near 143 to 148 MHz at ss_cold and ffhi_cold (mu -0.3 to -1.6), in
+sparam runs at 400 points a decade. The bench's own sweep of 40 points a
+decade stepped over most of the dip. The gate and source resistors add loss
+in series with the tail's source-follower loop and move its low-frequency
+resonance against the tail damping network. A lower damping resistor made it
+worse, and more source inductance cured it at a cost of 1 to 2 dB of S21. The
+damping capacitor is now a 210 um square MIM instead of 170 um, which holds
+cm_rin_open at 3.7 ohm or more and cm_mu at 1.004 or more at every corner and
+crossing.
+
+Linearizer lost on the redrawn core
+-----------------------------------
+
+With the redrawn core, the port resistors and 19 % more main current, the
+IIP3 gain at tt fell to 0.68 dB at the table's code 4 (linearizer bench at
+tt, ``signoff sim`` at commit 9297e48). The trim bench's search there gave
+-1.79 dBm with the auxiliary tail off, +2.99 dBm at code 1 and +3.62 dBm at
+code 7, with the tone gain falling from 13.0 to 9.9 dB across the codes. The
+main pair alone had become 2.8 dB more linear (more current, the narrower M1
+fingers' model bin), so the auxiliary pair needed about a quarter of its
+former current, and the DAC's 49 uA unit was too coarse for it. Runs on
+copies of the twotone deck with an ideal auxiliary reference at tt put the
+best reference near 45 uA, with +3.1 dBm (4.9 dB of gain) as the best IIP3,
+limited by the upper product.
+
+The drain tank then set the balance of the two products. A smaller drain MIM
+moved the upper product's notch towards the lower one's, and less coupling of
+Ld raised the lower product (ideal reference, tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cd (um square MIM)
+     - Ld coupling
+     - Best reference (uA)
+     - IIP3 on (dBm)
+     - IIP3 gain (dB)
+   * - 10.25
+     - 0.9
+     - 40
+     - +3.09
+     - 4.87
+   * - 9.5
+     - 0.9
+     - 60
+     - +3.98
+     - 5.73
+   * - 9
+     - 0.9
+     - 75
+     - +4.00
+     - 5.75
+   * - 9
+     - 0.8
+     - 73.5
+     - +4.66
+     - 6.50
+   * - 9
+     - 0.7
+     - 73.5
+     - +4.76
+     - 6.58
+
+Cd is now a 9 um square and Ld is coupled at 0.8. Each DAC unit is half as
+wide (24 uA at tt), so code 3 sits at the tt optimum, and the trim search
+(trim bench at commit 9297e48 with these changes) gives codes 3, 6, 1, 3
+and 2 as the best of the five process corners. A larger Lo or Cd raises S21
+by 0.3 to 0.4 dB per step, but every such tank put the tt optimum between two
+codes and left the gain at 5.8 to 6.2 dB.
+
+More main current for S21 at ss
+-------------------------------
+
+With the new table, S21 at ss_hot was 10.13 dB at code 5, under the 10.5 dB
+aimed for at every corner. Each code above 3 costs about 0.2 dB of S21 there,
+because the auxiliary pair's linear transconductance subtracts from the main
+pair's current at the drain. A main current 12 % higher (an ideal main
+reference of 137.6 uA on a copy) added 0.28 dB at ss_hot, but it made the main
+pair alone more linear at tt (-0.77 dBm) and left 5.91 dB of IIP3 gain at the
+best code, under the 6 dB of the specification. The main current was kept.
+ss with passives high takes code 4, 0.45 dB under its best code, and S21 at
+ss_hot is 10.34 dB, 0.16 dB short of the 10.5 dB aim and 0.34 dB over the
+specification's 10 dB.
