@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by reading it against the
 specification and working failing cases through it by hand. A second reading
 of the plan added case S1. The first circuit was then reviewed with runs at
 the corners and at held-out crossings (cases D1 to D9), and the revised plan
-with short runs on that circuit (cases E1 to E4). Each case below is a fault
+with short runs on that circuit (cases E1 to E4). The drawn and modelled
+design was reviewed with runs on copies (cases F1 to F7), and the plan that
+answered it by hand against the kit's figures (cases G1 to G4). Each case below is a fault
 that the review showed with numbers, its severity, what was done about it,
 and the bench or run that now covers it. Figures in cases R1 to R14 and S1
 are hand estimates; those in D1 to D9 and E1 to E4 are schematic runs.
@@ -253,3 +255,123 @@ are hand estimates; those in D1 to D9 and E1 to E4 are schematic runs.
      - sparam bench: Sdd21 at tt was 12.389 dB with the centre-tapped part
        and with two separate 30 nH inductors (``signoff sim`` on commit
        a2e3633 with and without the part)
+
+Drawn and modelled design
+-------------------------
+
+Figures in the fix column come from ``signoff run signoff/apd_lna.toml`` and
+``signoff run signoff/crossings.toml`` at commit 6a80eda unless the entry names
+another run. Figures in G1 to G4 are hand estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The main bias spread 37 % (one sigma) with mismatch, because the
+       constant-gm pair was 1 um by 0.15 um. Two of eight fixed-seed samples
+       at tt had S21 of 9.22 and 9.76 dB.
+     - serious
+     - The pair XM1 and XM2A..D is 7.2 um by 2 um, K stays 4, and the lvt
+       cascodes are wider (XM5 96 um, XM6A..D 24 um). The cell alone spreads
+       2.2 % over 30 seeds (``signoff sim signoff/bias_cgm.toml cgm_design
+       --corner tt --samples 30 --schematic`` at commit 41288d2). The
+       drawn cell has the pair in common centroid with dummies and the PMOS
+       units interleaved. Over 30 samples at tt the main tail spreads 3.0 %
+       and S21 lies from 11.28 to 11.56 dB; over 10 samples IIP3 lies from
+       +3.98 to +4.61 dBm.
+     - main_tail_spread, s21_mismatch and iip3_mismatch rows;
+       signoff/bias_cgm.toml (DRC, LVS, imain_supply row)
+   * - F2
+     - The wiring resistance of the drawn core (25 ohm on each M1 gate, 47 ohm
+       on each M2 gate, 12.5 ohm on the cascode-node path) took S21 at
+       ffhi_hot from 10.33 to 9.26 dB. C-only extraction cannot see it.
+     - serious
+     - The core is redrawn with via arrays at every layer change, M1 as 24
+       fingers of 2.5 um and M2 as 8 of 3.75 um, the M2 gates tapped on the
+       M3 source bus. The layout script prints each RF net's resistance from
+       its own geometry (M1 gate 10.9, M2 gate 18.6, M2 tap 0.43, M1 source
+       1.97, M1 drain 4.76, M2 drain 3.83 ohm a side), and the residue at the
+       core's ports is carried in the top level (11, 2 and 1.3 ohm). S21 at
+       ffhi_hot is 10.68 dB.
+     - every row at every corner and crossing with the port resistors;
+       tests/test_layout_resistance.py
+   * - F3
+     - At ff_cold the default reltol moved the upper IM3 product by 1.9 dB
+       against reltol 1e-5 or a longer run.
+     - serious
+     - Every two-tone deck runs at reltol 1e-3 with an 8 ps step. Ten times
+       tighter moves IIP3 and each product by 0.1 dB or less at tt and
+       ff_cold, at -25 and -35 dBm (Two-tone tolerance, make tolerance).
+     - the tolerance record; twotone, twotone_level, linearizer, trim and
+       model benches
+   * - F4
+     - The linearizer gives its IIP3 gain at tt only. The trim search at ss
+       gained 3.2 dB, and the model gained 0.7 to 3.2 dB at the other corners.
+     - serious
+     - None yet. The specification sets the IIP3 gain at tt alone, and the
+       iip3 row holds at every corner on the main pair's own linearity. The
+       phasor split of each product at every corner is the tool for it.
+     - not covered yet
+   * - F5
+     - The function bench held a 10 ps step over 1.3 us, 10 to 11.5 minutes
+       a corner, the critical path of a 29-minute CI.
+     - minor
+     - A pulse train of breakpoints holds the step only while the tone runs.
+     - CI time
+   * - F6
+     - The im3_slope row's out_of_reach held three sentences, and signoff
+       reported that there was no file for each.
+     - minor
+     - The three attempts are record files in doc/attempts/, which the row
+       names.
+     - im3_slope row
+   * - F7
+     - Power at ff_hot was 12.16 mW, which the specification does not limit.
+     - minor
+     - None, because power is limited at tt alone (10.2 mW). The constant-gm
+       law raises the main current with temperature and low passives. The
+       datasheet gives the supply power at every corner and crossing.
+     - power row at tt; datasheet
+   * - G1
+     - Widening the constant-gm pair alone does not cut its spread, because
+       its offset over the drop across XR1 goes as 1/(L sqrt(I)).
+     - serious
+     - The pair is 2 um long at K = 4. The XM2 group keeps 28 mV or more over
+       VDSAT, least at ff_hot (cgm_design bench at tt, ss_cold and ff_hot,
+       commit 41288d2). S21 and IIP3 with the cell are compared with an
+       ideal main reference of the cell's tt current at the five corners and
+       four crossings (Main bias tracking, make tracking).
+     - main_tail_spread row; powerup rows for start-up and headroom; the
+       tracking record
+   * - G2
+     - An S21 target of 11.5 dB at every corner is not paid for.
+     - serious
+     - The target is 11.0 dB with at least 10.5 dB. S21 is 11.40 dB at tt,
+       10.66 dB or more at every crossing, and 10.34 and 10.44 dB at ss_hot
+       and ss_cold, short of the 10.5 dB aim. More main current there would
+       have taken the IIP3 gain at tt under 6 dB (design notes, More main
+       current for S21 at ss).
+     - s21 row (10 dB)
+   * - G3
+     - The resistance budgets aimed at harmless nets and missed the path from
+       the M2 gate tap to the M3 sources, which sets the auxiliary drive.
+     - serious
+     - Budgets a side of 1 ohm on that path, 12 ohm on the M1 gate, 20 ohm on
+       the M2 gate, 2 ohm on the M1 source strap and 5 ohm on the M1 and M2
+       drain paths, all met by the printed estimates (F2).
+     - tests/test_layout_resistance.py
+   * - G4
+     - The revised rows would take about 25 minutes of CI at the old
+       tolerance and 43 at a tighter one.
+     - serious
+     - The twotone deck leaves out its -35 dBm run where only -25 dBm counts
+       (slope_run = 0: trim searches and mismatch samples), the trim codes run
+       in parallel workers, and the function bench's step is limited to the
+       tone (F5). The 8 ps step of F3 is cheaper than the former 2 ps.
+     - CI time

@@ -48,7 +48,7 @@ LIMIT_DB = 0.1
 
 # finest setting on the ladder, shown for scale only
 REFERENCE = (1e-5, 1e-12)
-WORKERS = 2
+WORKERS = 4
 RUN_FOLDER = ROOT / "build/twotone_tolerance"
 BENCHES = ("twotone.sp", "linearizer.sp")
 
