@@ -1,7 +1,7 @@
 # apd_lna
 
 CONFIG := signoff/apd_lna.toml
-BENCHES := sparam noise twotone linearizer cmrr powerup function trim model
+BENCHES := sparam noise twotone linearizer cmrr powerup function trim model bias
 PYTHON := python3
 
 .PHONY: all tt test signoff sweep touchstone settled tolerance tracking compression model-sweep curves pending clean layout layout-png model
@@ -25,6 +25,7 @@ test:
 
 signoff: layout model
 	signoff run signoff/lna_core.toml
+	signoff run signoff/bias_cgm.toml
 	signoff run $(CONFIG)
 	signoff run signoff/crossings.toml
 

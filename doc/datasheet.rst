@@ -74,8 +74,10 @@ Results
 -------
 
 Every row of the specification is simulated at every corner that it names,
-with the core from its drawn and extracted layout (C only) and the bias cells,
-gate bias and lumped parts as schematics. The model_agreement row compares the
+with the core and the constant-gm bias cell from their drawn and extracted
+layouts (C only), the wiring resistance of the core's ports as estimated
+resistors in the top level, and the PTAT cell, gate bias and lumped parts as
+schematics. The model_agreement row compares the
 Verilog-A core, fitted at each corner from runs of the extracted core, with the
 transistors. The crossings (ff with high passives and ss with low passives at
 the supply and temperature ends) hold the specification's limits as project
@@ -93,6 +95,71 @@ signoff/pending. The core alone passes its own sign-off (DRC, LVS, extraction
 and the mirror-copy row at tt, ss_cold and ff_hot), and the three planted
 faults (auxiliary drains crossed, auxiliary mirror short of fingers, and a
 layout drain swap) are caught.
+
+Mismatch at tt
+~~~~~~~~~~~~~~
+
+Three rows sample device mismatch at tt with fixed seeds, and each holds in
+every sample (signoff run at commit 6a80eda):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Samples
+     - Mean
+     - Least sample
+     - Limit
+   * - S21 at 2.1 GHz
+     - 30
+     - 11.42 dB
+     - 11.28 dB
+     - at least 10 dB
+   * - IIP3 at -25 dBm a tone
+     - 10
+     - +4.47 dBm
+     - +3.98 dBm
+     - at least -7 dBm
+   * - Main tail current, sigma over mean
+     - 30
+     - 5.02 mA
+     - 3.0 %
+     - at most 5 %
+
+For the main tail the table gives the mean current and the spread. The CMRR
+row is sampled the same way (30 samples, least 40.9 dB).
+
+Supply power
+~~~~~~~~~~~~
+
+The specification limits supply power at tt alone. The constant-gm bias keeps
+the main pair's transconductance, not its current, so the current rises with
+temperature and with low-resistance passives. The powerup bench gives, after
+power-up (signoff run at commit 6a80eda):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply power (mW)
+   * - tt
+     - 10.20
+   * - ss_hot
+     - 8.73
+   * - ss_cold
+     - 5.80
+   * - ff_hot
+     - 17.75
+   * - ff_cold
+     - 10.87
+   * - ffhi_cold
+     - 6.98
+   * - ffhi_hot
+     - 8.26
+   * - sslo_cold
+     - 9.03
+   * - sslo_cold_hv
+     - 11.64
 
 IIP3 for a receiver budget
 --------------------------
@@ -195,7 +262,7 @@ that coupling is what damps the common mode.
 Trim
 ----
 
-The auxiliary tail current is the DAC unit (49 uA at tt, scaling as 1/R of
+The auxiliary tail current is the DAC unit (24 uA at tt, scaling as 1/R of
 the poly resistor) times the code, copied 4 to 1 by the auxiliary tail mirror.
 The code is chosen once per process corner, MOS and passives together, at
 27 C and 1.8 V, by the trim bench's search over the eight codes, and it is
@@ -210,24 +277,23 @@ then set trim2..0 from this table (spice/trim_table.spice):
      - Code
    * - 0
      - tt
-     - 4
+     - 3
    * - 1
      - ss, passives high
-     - 3
+     - 4
    * - 2
      - ff, passives low
      - 1
    * - 3
      - ff, passives high
-     - 2
+     - 3
    * - 4
      - ss, passives low
-     - 1
+     - 2
 
-Two codes are not the best of their 27 C search: ss with low passives takes
-code 1 to keep 100 mV on the auxiliary tail at -40 C and 1.62 V, and ff with
-high passives takes code 2 to keep S21 above 10 dB at 85 C and 1.62 V. The
-trim_table row gives the IIP3 lost against the best code.
+One code is not the best of its 27 C search: ss with high passives takes
+code 4, 0.45 dB under its best code 6, because each code above 4 costs about
+0.2 dB of S21 at 85 C. The trim_table row gives the IIP3 lost against the best code.
 
 Lumped parts
 ------------
@@ -246,7 +312,7 @@ MIM capacitors and poly resistors are the kit's devices.
      - 3.9 pF
      - Q 50
    * - Lg (each gate)
-     - 12.85 nH
+     - 12.5 nH
      - Q 30
    * - CE (gate to source, each side)
      - 13 x 13 um MIM
@@ -255,16 +321,16 @@ MIM capacitors and poly resistors are the kit's devices.
      - 1.3 nH
      - Q 10
    * - Ld (drains, centre tap to vdd)
-     - 30 nH a side, coupling 0.9
+     - 30 nH a side, coupling 0.8
      - Q 10 in the differential mode
    * - Lo (each output)
      - 11.5 nH
      - Q 10
    * - Cd (each drain)
-     - 10.25 x 10.25 um MIM
+     - 9 x 9 um MIM
      - sky130_fd_pr__cap_mim_m3_1
    * - Tail damping
-     - 8 x 1.5 um poly in series with a 170 x 170 um MIM
+     - 8 x 1.5 um poly in series with a 210 x 210 um MIM
      - res_high_po, cap_mim_m3_1
    * - Cascode-gate filter
      - 1 x 30 um poly, 20 x 20 um MIM
@@ -283,6 +349,62 @@ mirror-symmetric about the centre line with P and N exchanged, and a
 substrate ring and tap rails tie the cell to vss.
 
 .. image:: layout.png
+
+``make layout`` prints the script's estimate of each RF net's wiring
+resistance, from the drawn finger counts and sizes, cut counts and strap
+lengths with the kit's sheet and contact values (commit 6a80eda). The core's
+inner nets stay inside the extracted cell, which carries no resistance, so
+these figures are not in any simulation. The port residues are in the top
+level as resistors beside the wire-load capacitors: 11 ohm between each CE
+node and the M1 gates, 2 ohm between the M1 sources and Ls, and 1.3 ohm
+between the drains and the output section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net, each side
+     - Estimate (ohm)
+     - Budget (ohm)
+   * - M1 gate
+     - 10.91
+     - 12
+   * - M2 gate
+     - 18.56
+     - 20
+   * - M2 gate tap to the M3 sources
+     - 0.43
+     - 1
+   * - M1 source strap
+     - 1.97
+     - 2
+   * - M1 drains to the M3 sources
+     - 4.78
+     - 5
+   * - M2 drain path
+     - 3.83
+     - 5
+   * - Gate port residue
+     - 10.91
+     - in the top level
+   * - Source port residue
+     - 1.97
+     - in the top level
+   * - Drain port residue
+     - 1.31
+     - in the top level
+
+The constant-gm bias cell is drawn by layout/bias_cgm.py and measures 110.29
+by 64.75 um (7141 um²). XM1 sits between the two halves of the XM2 group in
+one row of 7.2 um by 2 um fingers, with dummies at both ends. The lvt
+cascodes XM5 and XM6 share a second row, XM6 split on both sides of XM5. The
+PMOS row places the output units on both sides of XM3 and XM4 with dummies at
+its ends, inside an n-well with its own tap rails. XR1 is a res_high_po of
+1.41 by 14.3 um. A substrate ring with tap rails between the rows surrounds
+the cell. ``signoff run signoff/bias_cgm.toml`` checks DRC, LVS and the
+extraction, and its imain_supply row at tt, ss_cold and ff_hot (change of the
+main reference from 1.62 to 1.98 V at most 5 %).
+
+.. image:: layout_bias_cgm.png
 
 Behavioural model
 -----------------

@@ -17,10 +17,11 @@ apd_lna is a 2.1 GHz fully differential low-noise amplifier for the receive path
 |---|---|---|
 | lna_core | spice/lna_core.spice | Main pair M1, cascodes M3, auxiliary pair M2 and the two tail mirrors (drawn) |
 | gate_bias | spice/gate_bias.spice | Gate-bias replica of M1 and the poly gate resistors |
-| bias_cgm | spice/bias_cgm.spice | Constant-gm beta multiplier at the main pair's length, with start-up |
+| bias_cgm | spice/bias_cgm.spice | Constant-gm beta multiplier with a 2 um pair, lvt cascodes and start-up (drawn) |
 | bias_ptat | spice/bias_ptat.spice | Weak-inversion PTAT cell with start-up and the 3-bit binary DAC |
 | lna_core layout | layout/lna_core.py | klayout.db script of the core, checked by signoff/lna_core.toml |
-| lna_top | spice/lna_top.spice | The four blocks, the MIM and poly parts outside the core, and the lumped parts |
+| bias_cgm layout | layout/bias_cgm.py | klayout.db script of the constant-gm cell, checked by signoff/bias_cgm.toml |
+| lna_top | spice/lna_top.spice | The four blocks, the MIM and poly parts outside the core, the lumped parts, and the wire-load and wiring resistance estimates |
 | inductor_q, capacitor_q, inductor_ct | spice/lumped.spice | Lumped parts with a stated Q at 2.1 GHz, and the centre-tapped drain inductor |
 | trim table | spice/trim_table.spice | Trim code of each process corner, MOS and passives together |
 
@@ -102,28 +103,43 @@ python3 -m pip install -r requirements.txt && make test
 
 The core is drawn by `layout/lna_core.py`, a klayout.db script. `make layout` writes `build/gds/lna_core.gds` (GDS files are not committed), and `make layout-png` redraws `doc/layout.png`. The cell is 81.65 by 86.11 um, 7031 um².
 
-From the bottom up, the rows hold the auxiliary tail mirror (four rows, with the XMAR fingers spread evenly among the XMAT fingers), the auxiliary pair M2P/N, the cascodes M3P/N (P left, N right), the main pair M1P/N and the main tail mirror with XMMR in its centre. M1 and M2 are interdigitated, and each row is the mirror image of itself about the vertical centre line with P and N exchanged, so the P and N nets get the same wiring. Every row ends in dummies tied to vss. A substrate tap rail runs between every two rows and joins the ring around the cell, which is vss. The RF fingers are contacted at both ends. M1's are 2.5 um wide, M2's 3.75 um and M3's 5 um. `make layout` prints the script's wiring resistance estimates (M1 gate 10.9 ohm a side), and `tests/test_layout_resistance.py` holds them to their budgets. Extraction is C only and leaves it out.
+From the bottom up, the rows hold the auxiliary tail mirror (four rows, with the XMAR fingers spread evenly among the XMAT fingers), the auxiliary pair M2P/N, the cascodes M3P/N (P left, N right), the main pair M1P/N and the main tail mirror with XMMR in its centre. M1 and M2 are interdigitated, and each row is the mirror image of itself about the vertical centre line with P and N exchanged, so the P and N nets get the same wiring. Every row ends in dummies tied to vss. A substrate tap rail runs between every two rows and joins the ring around the cell, which is vss. The RF fingers are contacted at both ends. M1's are 2.5 um wide, M2's 3.75 um and M3's 5 um. `make layout` prints the script's wiring resistance estimates, and `tests/test_layout_resistance.py` holds them to their budgets (ohm a side, commit 6a80eda):
+
+| Net | Estimate | Budget |
+|---|---|---|
+| M1 gate | 10.91 | 12 |
+| M2 gate | 18.56 | 20 |
+| M2 gate tap to the M3 sources | 0.43 | 1 |
+| M1 source strap | 1.97 | 2 |
+| M1 drains to the M3 sources | 4.78 | 5 |
+| M2 drain path | 3.83 | 5 |
+
+Extraction is C only and leaves these out. The residue at the core's ports (10.91 ohm on each gate, 1.97 ohm on each source, 1.31 ohm on each drain) is carried in `spice/lna_top.spice` as resistors of 11, 2 and 1.3 ohm, so every row sees it.
 
 The device table at the top of the script follows `spice/lna_core.spice`. When you change a size, change both and rerun `make layout`. Finger counts must be even, and the reference and output of a mirror must keep one finger width and length.
 
-`signoff run signoff/lna_core.toml` checks the drawn core alone at tt, ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C): DRC, LVS, C extraction, its own row and the planted layout fault. The row uses `benches/core_mirror.sp`, which feeds ideal references (100 uA into imain, the typical code's 81 uA into iaux) and holds the main tail at 0.3 V of VDS. The figures below are from that run at commit 797ad2f.
+`signoff run signoff/lna_core.toml` checks the drawn core alone at tt, ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C): DRC, LVS, C extraction, its own row and the planted layout fault. The row uses `benches/core_mirror.sp`, which feeds ideal references at their tt values (123 uA into imain, the typical code's 72 uA into iaux) and holds the main tail at 0.3 V of VDS. The figures below are from that run at commit 6a80eda.
 
 | Check or row | Limit | Result |
 |---|---|---|
 | DRC (KLayout and Magic) | no violation | no violation |
 | LVS | match | 10 devices and 13 ports match |
-| Auxiliary tail against four times its reference, at 1.62 and 1.98 V | at most 10 % | 9.10 % (ss_cold, 1.62 V) |
+| Auxiliary tail against four times its reference, at 1.62 and 1.98 V | at most 10 % | 9.73 % (ss_cold, 1.62 V) |
 | Planted fault (auxiliary drains crossed) | caught | caught by LVS |
 
-The extracted wiring is 789 fF in all. The capacitance of each signal net, with the coupling to the other nets included, replaces the wire-load estimates that the schematic used to carry:
+The extracted wiring is 879 fF in all. The capacitance of each signal net, with the coupling to the other nets included, replaces the wire-load estimates that the schematic used to carry:
 
 | Net | Extracted (fF) | Former estimate (fF) |
 |---|---|---|
-| dp, dn | 71.1, 70.5 | 30, 30 |
-| cp, cn | 88.4, 88.4 | 20, 20 |
-| auxs | 147.7 | 10 |
+| dp, dn | 76.9, 76.3 | 30, 30 |
+| cp, cn | 114.7, 114.6 | 20, 20 |
+| auxs | 154.6 | 10 |
 
 Note that 56 fF of the dp and cp figures is the coupling between the source and drain strips of M3, and that most of auxs is its coupling to iaux in the auxiliary mirror.
+
+![bias_cgm layout](doc/layout_bias_cgm.png)
+
+The constant-gm bias cell is drawn by `layout/bias_cgm.py` and measures 110.29 by 64.75 um, 7141 um². XM1 sits between the two halves of the XM2 group in one row of 7.2 by 2 um fingers with dummies at both ends, the lvt cascodes share a second row, the PMOS output units lie on both sides of XM3 and XM4 in an n-well, and a substrate ring surrounds the cell. `signoff run signoff/bias_cgm.toml` checks DRC, LVS and extraction, and its imain_supply row (change of the main reference from 1.62 to 1.98 V, at most 5 %) gives 2.25 % at tt, 2.20 % at ss_cold and 4.82 % at ff_hot (commit 6a80eda). Every row of `signoff/apd_lna.toml` and `signoff/crossings.toml` simulates the cell extracted.
 
 ## Tools
 
