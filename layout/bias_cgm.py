@@ -224,6 +224,19 @@ def stack(canvas, xc, yc):
     canvas.box(MET3, xc - 0.25, yc - 0.25, xc + 0.25, yc + 0.25)
 
 
+def capacitor(canvas, x0, y_rail, y_track, top_on_rail):
+    """MIM beside a row, one plate on the row's lower rail and the other on a met2 track."""
+    y_mim = snap(y_rail + RAIL / 2 + 0.9)
+    landing = draw_mim(canvas, x0, y_mim)
+    plate = snap(x0 + 0.5)
+    to_rail, to_track = (landing, plate) if top_on_rail else (plate, landing)
+    stack(canvas, to_rail, y_rail)
+    canvas.box(MET3, to_rail - 0.25, y_rail, to_rail + 0.25, y_mim)
+    canvas.box(MET3, to_track - 0.25, y_track - 0.3, to_track + 0.25, y_mim)
+    canvas.square(VIA2, to_track, y_track, VIA2_SIZE)
+    return to_track, snap(landing + 0.6), snap(y_mim + MIM + 0.14)
+
+
 # floorplan
 
 def plan():
@@ -241,27 +254,23 @@ def plan():
     startup_n = [unit("su", "pg", "vss", 0.42, 1, fingers=1),
                  unit("nb", "su", "vss", 1, 0.15, fingers=1),
                  unit("su", "sub", "vss", 1, 0.15, fingers=1, lvt=True)]
+    startup_p = [unit("sub", "su", "vdd", 0.42, 20, fingers=1, lvt=True),
+                 unit("su", "sub", "vdd", 0.42, 1, fingers=1)]
 
-    # Output units sit on both sides of XM3 and XM4.
+    # Output units sit on both sides of XM3 in one row and of XM4 in the next.
     dummy_p = unit("vdd", "vdd", "vdd", 8, 4, lvt=True, dummy=True)
     output = unit("pg", "imain", "vdd", 8, 4, lvt=True)
-    pmos = [dummy_p, output, unit("pg", "nb", "vdd", 8, 4, lvt=True), output, output,
-            unit("pg", "pg", "vdd", 8, 4, lvt=True), output, dummy_p,
-            unit("sub", "su", "vdd", 0.42, 20, fingers=1, lvt=True),
-            unit("su", "sub", "vdd", 0.42, 1, fingers=1)]
-    return [("pair", pair, False), ("cascode", cascodes, False), ("startup", startup_n, False),
-            ("resistor", None, False), ("pmos", pmos, True)]
+    reference = [dummy_p, output, unit("pg", "nb", "vdd", 8, 4, lvt=True), output, dummy_p]
+    diode = [dummy_p, output, unit("pg", "pg", "vdd", 8, 4, lvt=True), output, dummy_p]
+    return [("pair", pair + cascodes, False), ("startup", startup_n, False),
+            ("latch", startup_p, True), ("reference", reference, True), ("diode", diode, True)]
 
 
 def build(path):
     canvas = Canvas(CELL)
     rows = plan()
-    half = max(row_width(units) for _, units, _ in rows if units) / 2
-    half = max(half, (2 * RES_HEAD + RES_L) / 2 + 1.0 + MIM + 3.0)
-    trunk_nets = ["nb", "pg", "n1", "n2", "rs", "su", "sub"]
-    trunk_x = {net: snap(-half - 1.0 - i * TRUNK_PITCH) for i, net in enumerate(trunk_nets)}
-    ring_x0 = snap(min(trunk_x.values()) - 1.2)
-    ring_x1 = snap(half + 1.2)
+    x_left = snap(-max(row_width(units) for _, units, _ in rows) / 2)
+    x_right = -x_left
 
     tracks = {}
     vias = []
@@ -273,41 +282,21 @@ def build(path):
 
     rails = [(0.0, "p")]
     y_rail = 0.0
-    for name, units, pmos in rows:
+    for index, (name, units, pmos) in enumerate(rows):
         rail_net = "vdd" if pmos else "vss"
-        if pmos:
+        first_in_well = pmos and (index == 0 or not rows[index - 1][2])
+        last_in_well = pmos and (index == len(rows) - 1 or not rows[index + 1][2])
+        if first_in_well:
             # Leave the substrate rail and open the n-well with its own tap rail.
             y_rail = snap(y_rail + RAIL + 1.2)
             rails.append((y_rail, "n"))
         rail_top = snap(y_rail + RAIL / 2)
 
-        if units is None:
-            # resistor and the capacitor on vss
-            y_track = {"rs": snap(rail_top + 0.45), "sub": snap(rail_top + 0.45 + TRACK_PITCH)}
-            y0 = snap(y_track["sub"] + 0.21 + 0.6)
-            heads, x_res, y_res = draw_resistor(canvas, -half, y0)
-            canvas.box(MET1, heads[0][0] - 0.13, y_track["rs"] - 0.16, heads[0][0] + 0.13, y0 + 0.2)
-            track(name + ":rs", "rs", y_track["rs"], heads[0][0])
-            canvas.box(MET1, heads[1][0] - 0.13, y_rail, heads[1][0] + 0.13, y0 + 0.2)
-
-            # XC2 from sub (top plate) to vss
-            x_mim = snap(x_res + 2.0)
-            y_mim = snap(y0 + 0.8)
-            landing = draw_mim(canvas, x_mim, y_mim)
-            canvas.box(MET3, landing - 0.25, y_track["sub"] - 0.3, landing + 0.25, y_mim)
-            canvas.square(VIA2, landing, y_track["sub"], VIA2_SIZE)
-            track(name + ":sub", "sub", y_track["sub"], landing, via=False)
-            x_plate = snap(x_mim + 0.5)
-            y_stack = snap(y_mim - 0.6)
-            stack(canvas, x_plate, y_stack)
-            canvas.box(MET3, x_plate - 0.25, y_stack, x_plate + 0.25, y_mim)
-            canvas.box(MET1, x_plate - 0.2, y_rail, x_plate + 0.2, y_stack + 0.2)
-            y_rail = snap(y_mim + MIM + 0.14 + 0.8 + RAIL / 2)
-            rails.append((y_rail, "p"))
-            continue
-
         # bottom tracks for sources and drains, top tracks for gates
-        bottom = sorted({u[k] for u in units for k in ("drain", "source")} - {rail_net})
+        bottom = {u[k] for u in units for k in ("drain", "source")} - {rail_net}
+        if name == "startup":
+            bottom.add("rs")
+        bottom = sorted(bottom)
         top = sorted({u["gate"] for u in units} - {rail_net})
         y_track = {}
         y = snap(rail_top + 0.45)
@@ -315,7 +304,7 @@ def build(path):
             y_track[("bottom", net)] = y
             y = snap(y + TRACK_PITCH)
         y0 = snap(y - TRACK_PITCH + 0.21 + 0.6) if bottom else snap(rail_top + 0.6)
-        row = draw_row(canvas, units, -half, y0, pmos)
+        row = draw_row(canvas, units, x_left, y0, pmos)
         y = snap(row.bar_top + 0.3 + 0.21)
         for net in top:
             y_track[("top", net)] = y
@@ -346,37 +335,48 @@ def build(path):
             canvas.box(MET1, xc - STRAP / 2, pad["y"], xc + STRAP / 2, yc + 0.16)
             track((name, "top", pad["net"]), pad["net"], yc, xc)
 
-        if pmos:
-            # XC1 from vdd (top plate) to su, right of the start-up devices
-            x_mim = snap(row.x1 + 1.5)
-            y_mim = snap(y0 + 1.0)
-            landing = draw_mim(canvas, x_mim, y_mim)
-            x_plate = snap(x_mim + 0.5)
+        if name == "startup":
+            # XR1 from rs to vss, then XC2 from sub (top plate) to vss
+            heads, x_res, _ = draw_resistor(canvas, snap(row.x1 + 1.0), y0)
+            y_rs = y_track[("bottom", "rs")]
+            canvas.box(MET1, heads[0][0] - 0.13, y_rs - 0.16, heads[0][0] + 0.13, y0 + 0.2)
+            track((name, "bottom", "rs"), "rs", y_rs, heads[0][0])
+            canvas.box(MET1, heads[1][0] - 0.13, y_rail, heads[1][0] + 0.13, y0 + 0.2)
+            y_sub = y_track[("bottom", "sub")]
+            xc, mim_right, mim_top = capacitor(canvas, snap(x_res + 2.0), y_rail, y_sub, top_on_rail=False)
+            track((name, "bottom", "sub"), "sub", y_sub, xc, via=False)
+        if name == "latch":
+            # XC1 from vdd (top plate) to su
             y_su = y_track[("bottom", "su")]
-            canvas.box(MET3, x_plate - 0.25, y_su - 0.3, x_plate + 0.25, y_mim)
-            canvas.square(VIA2, x_plate, y_su, VIA2_SIZE)
-            track((name, "bottom", "su"), "su", y_su, x_plate, via=False)
-            stack(canvas, landing, y_mim + 0.3)
-            canvas.box(MET1, landing - 0.2, y_rail, landing + 0.2, y_mim + 0.5)
-            ring_x1 = max(ring_x1, snap(landing + 3.0))
+            xc, mim_right, mim_top = capacitor(canvas, snap(row.x1 + 1.5), y_rail, y_su, top_on_rail=True)
+            track((name, "bottom", "su"), "su", y_su, xc, via=False)
+        if name in ("startup", "latch"):
+            x_right = max(x_right, mim_right)
+            next_rail = max(next_rail, snap(mim_top + 0.8 + RAIL / 2))
 
         y_rail = next_rail
         rails.append((y_rail, "n" if pmos else "p"))
-        if pmos:
-            nwell = (rails[-2][0] - RAIL / 2 - 0.4, y_rail + RAIL / 2 + 0.4)
+        if last_in_well:
+            well_rails = [yc for yc, kind in rails if kind == "n"]
+            nwell = (well_rails[0] - RAIL / 2 - 0.4, y_rail + RAIL / 2 + 0.4)
             y_rail = snap(y_rail + RAIL + 1.2)
             rails.append((y_rail, "p"))
 
-    # trunks in met3
-    for net, xc in trunk_x.items():
+    # trunks in met3 for nets on more than one track
+    nets = [segment["net"] for segment in tracks.values()]
+    trunk_nets = [net for net in ("nb", "pg", "imain", "rs", "su", "sub") if nets.count(net) > 1]
+    for i, net in enumerate(trunk_nets):
+        xc = snap(x_left - 1.0 - i * TRUNK_PITCH)
         ys = []
-        for name, segment in tracks.items():
+        for segment in tracks.values():
             if segment["net"] == net:
                 segment["x"].append(xc)
                 canvas.square(VIA2, xc, segment["y"], VIA2_SIZE)
                 ys.append(segment["y"])
-        assert len(ys) > 1, f"{net}: a trunk needs two tracks"
         canvas.box(MET3, xc - TRUNK / 2, min(ys) - 0.3, xc + TRUNK / 2, max(ys) + 0.3)
+    ring_x0 = snap(x_left - 1.0 - (len(trunk_nets) - 1) * TRUNK_PITCH - 1.2)
+    # Leave room on the right for the n-well's own tap column beside the rows.
+    ring_x1 = snap(x_right + 2.8)
 
     # met2 tracks
     for segment in tracks.values():
@@ -393,11 +393,11 @@ def build(path):
         for xc in (ring_x0, ring_x1):
             tap_strip(canvas, xc - RAIL / 2, low + RAIL / 2, xc + RAIL / 2, high - RAIL / 2, PSDM)
     well_x0, well_x1 = snap(ring_x0 + RAIL / 2 + 1.0), snap(ring_x1 - RAIL / 2 - 1.0)
-    well_rails = [yc for yc, kind in rails if kind == "n"]
     for yc in well_rails:
         tap_strip(canvas, well_x0 + 0.4, yc - RAIL / 2, well_x1 - 0.4, yc + RAIL / 2, NSDM)
     for xc in (well_x0 + 0.4 + RAIL / 2, well_x1 - 0.4 - RAIL / 2):
-        tap_strip(canvas, xc - RAIL / 2, well_rails[0] + RAIL / 2, xc + RAIL / 2, well_rails[-1] - RAIL / 2, NSDM)
+        for low, high in zip(well_rails, well_rails[1:]):
+            tap_strip(canvas, xc - RAIL / 2, low + RAIL / 2, xc + RAIL / 2, high - RAIL / 2, NSDM)
     canvas.box(NWELL, well_x0, nwell[0], well_x1, nwell[1])
 
     # labels on metal
@@ -405,11 +405,11 @@ def build(path):
         segment = tracks[(row_name, side, net)]
         canvas.label(MET2_LABEL, net, snap(max(segment["x"])), segment["y"])
 
-    label("imain", "pmos", "bottom")
+    label("imain", "reference", "bottom")
     label("nb", "pair", "top")
-    label("pg", "pmos", "top")
+    label("pg", "diode", "top")
     label("su", "startup", "top")
-    label("sub", "pmos", "top")
+    label("sub", "latch", "top")
     label("n1", "pair", "bottom")
     label("n2", "pair", "bottom")
     label("rs", "pair", "bottom")
