@@ -393,12 +393,13 @@ between the drains and the output section.
      - 1.31
      - in the top level
 
-The constant-gm bias cell is drawn by layout/bias_cgm.py and measures 110.29
-by 64.75 um (7141 um²). XM1 sits between the two halves of the XM2 group in
-one row of 7.2 um by 2 um fingers, with dummies at both ends. The lvt
-cascodes XM5 and XM6 share a second row, XM6 split on both sides of XM5. The
-PMOS row places the output units on both sides of XM3 and XM4 with dummies at
-its ends, inside an n-well with its own tap rails. XR1 is a res_high_po of
+The constant-gm bias cell is drawn by layout/bias_cgm.py and measures 53.93
+by 60.88 um (3284 um²). XM1 sits between the two halves of the XM2 group in
+one row of 7.2 um by 2 um fingers, with dummies at both ends, and the lvt
+cascodes continue that row with XM6 split on both sides of XM5. The start-up
+devices, XR1 and the start-up capacitors take the next row. An n-well with its
+own tap rails holds the PMOS output units on both sides of XM3 and of XM4,
+with dummies at the row ends. XR1 is a res_high_po of
 1.41 by 14.3 um. A substrate ring with tap rails between the rows surrounds
 the cell. ``signoff run signoff/bias_cgm.toml`` checks DRC, LVS and the
 extraction, and its imain_supply row at tt, ss_cold and ff_hot (change of the

@@ -247,7 +247,7 @@ def main():
         "(C only), the bias cells and lumped parts are schematics, and the trim code is",
         "the table's. IM3 products are output powers.",
         "Times are those of the whole run (the AC analysis and both transients) on one",
-        "thread, two runs at a time. Wall time depends on the load of the machine, so",
+        f"thread, {WORKERS} runs at a time. Wall time depends on the load of the machine, so",
         "the CPU time ranks the settings.",
         "",
         f"Run: {name}. Each run is in its own folder under {RUN_FOLDER.relative_to(ROOT)}, named in the",

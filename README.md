@@ -139,7 +139,7 @@ Note that 56 fF of the dp and cp figures is the coupling between the source and 
 
 ![bias_cgm layout](doc/layout_bias_cgm.png)
 
-The constant-gm bias cell is drawn by `layout/bias_cgm.py` and measures 110.29 by 64.75 um, 7141 um². XM1 sits between the two halves of the XM2 group in one row of 7.2 by 2 um fingers with dummies at both ends, the lvt cascodes share a second row, the PMOS output units lie on both sides of XM3 and XM4 in an n-well, and a substrate ring surrounds the cell. `signoff run signoff/bias_cgm.toml` checks DRC, LVS and extraction, and its imain_supply row (change of the main reference from 1.62 to 1.98 V, at most 5 %) gives 2.25 % at tt, 2.20 % at ss_cold and 4.82 % at ff_hot (commit 6a80eda). Every row of `signoff/apd_lna.toml` and `signoff/crossings.toml` simulates the cell extracted.
+The constant-gm bias cell is drawn by `layout/bias_cgm.py` and measures 53.93 by 60.88 um, 3284 um². XM1 sits between the two halves of the XM2 group in one row of 7.2 by 2 um fingers with dummies at both ends, and the lvt cascodes continue that row with XM6 on both sides of XM5. The start-up devices, XR1 and the start-up capacitors take the next row, and an n-well above holds the PMOS output units on both sides of XM3 and of XM4, with dummies. A substrate ring surrounds the cell. `signoff run signoff/bias_cgm.toml` checks DRC, LVS and extraction, and its imain_supply row (change of the main reference from 1.62 to 1.98 V, at most 5 %) gives 2.25 % at tt, 2.20 % at ss_cold and 4.82 % at ff_hot (commit e71dbad). Every row of `signoff/apd_lna.toml` and `signoff/crossings.toml` simulates the cell extracted.
 
 ## Tools
 
