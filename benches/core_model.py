@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure.twotone import im3_slopes, two_tone  # noqa: E402
 from measure.wrdata import MeasureError, read_table  # noqa: E402
-from model.fit import FitError, capacitance_matrix, drain_current, fit_law, thermal_voltage  # noqa: E402
+from model.fit import (FitError, capacitance_matrix, drain_current, fit_drain_charge, fit_law,  # noqa: E402
+                       thermal_voltage)
 from twotone_level import DeckError, absolute_includes, test_level_body  # noqa: E402
 
 PORTS = ("gp", "gn", "srcp", "srcn", "tail", "cp", "cn", "dp", "dn", "imain", "iaux", "vcas")
@@ -29,6 +30,13 @@ BIAS_WEIGHT = 4.0
 # Mirrors carry only even-order signal, so their laws are fitted near the bias.
 # Their output sweeps start 20 mV above vss at the lowest.
 MIRROR_SPAN = 0.2
+
+# The drain swing takes M3 near triode at ff_hot, where its drain charge bends
+# away from the matrix. Its drain column is taken at these drain and source
+# offsets, and the knee is looked for down to 0.1 V below the lowest drain.
+CHARGE_DRAINS = tuple(step / 20.0 for step in range(-9, 10))
+CHARGE_SOURCES = (-0.05, 0.0, 0.05)
+CHARGE_ROWS = ("dp", "vcas", "cp")
 
 # capacitance matrix entries kept by the model: each row's node and the nodes its charge follows
 CHARGES = {
@@ -175,6 +183,18 @@ def ac_deck(header, probe, bias):
     return "\n".join(lines) + "\n"
 
 
+def charge_deck(header, probe, bias):
+    lines = ["Drain column of the extracted core's cascode", header, probe] + sources(bias, "", "dp") + [
+        instance(), ".control", "set wr_singlescale", "set wr_vecnames"]
+    for j, source in enumerate(CHARGE_SOURCES):
+        for k, drain in enumerate(CHARGE_DRAINS):
+            lines += [f"alter @vdp[dc] = {bias['dp'] + drain:.6f}", f"alter @vcp[dc] = {bias['cp'] + source:.6f}",
+                      f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                      f"wrdata q_{j}_{k}.dat " + " ".join(f"i(v{node})" for node in CHARGE_ROWS)]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def sweep_plan(bias):
     """Each device group: held nodes, the swept gate and the currents to save."""
     drains = [step / 10.0 for step in range(-5, 6)]
@@ -300,17 +320,37 @@ def capacitances(matrix):
     return values, dropped
 
 
-def card(laws, caps):
+def drain_charge(folder, bias):
+    drains, sources, columns = [], [], []
+    for j, source in enumerate(CHARGE_SOURCES):
+        for k, drain in enumerate(CHARGE_DRAINS):
+            data = table(folder, f"q_{j}_{k}")
+            drains.append(drain)
+            sources.append(source)
+            columns.append([-data.column(f"i(v{node})")[0].imag / (2 * np.pi * FREQUENCY) for node in CHARGE_ROWS])
+    try:
+        charge = fit_drain_charge(drains, sources, columns, (min(CHARGE_DRAINS) - 0.1, max(CHARGE_DRAINS)))
+    except FitError as error:
+        fail(str(error))
+    charge["bias"] = bias["dp"] - charge["alpha"] * bias["cp"] - (1 - charge["alpha"]) * bias["vcas"]
+    return charge
+
+
+def card(laws, caps, charge):
     lines = []
     for key in ("m1", "m3", "m2"):
         law = laws[key]
         lines.append("+ " + " ".join(f"{key}_{name}={law[name]:.6g}" for name in
-                                     ("is", "vt", "n", "gamma", "theta1", "theta2", "sigma", "lambda")))
+                                     ("is", "vt", "n", "gamma", "theta1", "theta2", "sigma", "lambda", "kappa")))
     for key in ("mm", "am"):
         law = laws[key]["ref"]
         lines.append(f"+ {key}_is_ref={law['is']:.6g} {key}_is_out={laws[key]['out']['is']:.6g} "
                      + " ".join(f"{key}_{name}={law[name]:.6g}" for name in
-                                ("vt", "n", "gamma", "theta1", "theta2", "sigma", "lambda")))
+                                ("vt", "n", "gamma", "theta1", "theta2", "sigma", "lambda", "kappa")))
+    lines.append(f"+ m3_q_alpha={charge['alpha']:.6g} m3_q_bias={charge['bias']:.6g} "
+                 f"m3_q_knee={charge['knee']:.6g} m3_q_width={charge['width']:.6g}")
+    lines.append("+ " + " ".join(f"m3_q_{row}_slope={slope:.5g} m3_q_{row}_step={step:.5g}" for row, slope, step in
+                                 zip(("drain", "gate", "source"), charge["slopes"], charge["steps"])))
     names = sorted(caps)
     for start in range(0, len(names), 6):
         lines.append("+ " + " ".join(f"{name}={caps[name]:.5g}" for name in names[start:start + 6]))
@@ -358,9 +398,10 @@ def main():
     jobs = [
         ("dc", lambda: run(run_dir / "dc", dc_deck(header, probe, bias, sweep_plan(bias)))),
         ("ac", lambda: run(run_dir / "ac", ac_deck(header, probe, bias))),
+        ("charge", lambda: run(run_dir / "charge", charge_deck(header, probe, bias))),
     ]
 
-    # Start the long transistor two-tone first; the two short runs share the other worker.
+    # Start the long transistor two-tone first; the short runs share the other worker.
     if not fit_only:
         jobs.insert(0, ("transistors", lambda: run(run_dir / "transistors",
                                                    lna_deck("two-tone, transistor core", header, netlist,
@@ -374,10 +415,14 @@ def main():
     # fit the laws and the capacitances
     laws, fits = fit_devices(run_dir / "dc", bias, ut)
     caps, dropped = capacitances(admittance(run_dir / "ac"))
+    charge = drain_charge(run_dir / "charge", bias)
     for key, rms in fits.items():
-        note(f"{key} law fitted, relative rms error {rms:.4f}")
+        law = laws[key].get("ref", laws[key])
+        note(f"{key} law fitted, relative rms error {rms:.4f}, kappa {law['kappa']:.3f}")
     note(f"largest capacitance entry left out {dropped * 1e15:.2f} fF")
-    parameters = card(laws, caps)
+    note(f"cascode drain charge fitted, knee {charge['knee']:.3f} V, alpha {charge['alpha']:.3f}, "
+         f"largest error {charge['error'] * 1e15:.2f} fF")
+    parameters = card(laws, caps, charge)
     (run_dir / "lna_core_fit.model").write_text(f".model lna_core_fit lna_core_va\n{parameters}\n")
     figures = {
         "main_mirror_ratio": mirror_ratio(laws["mm"], bias, "imain", "tail", ut),

@@ -7,7 +7,7 @@ from scipy.optimize import least_squares
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
-LAW_PARAMETERS = ("is", "vt", "n", "gamma", "theta1", "theta2", "sigma", "lambda")
+LAW_PARAMETERS = ("is", "vt", "n", "gamma", "theta1", "theta2", "sigma", "lambda", "kappa")
 
 
 class FitError(Exception):
@@ -27,7 +27,7 @@ def forward_current(law, vg, vd, vs, ut):
     vds = vd - vs
     vp = (vg - vs - law["vt"] - law["gamma"] * vs + law["sigma"] * vds) / law["n"]
     forward = softplus(vp / (2.0 * ut))
-    reverse = softplus((vp - vds) / (2.0 * ut))
+    reverse = softplus((vp - vds / law["kappa"]) / (2.0 * ut))
     overdrive = 2.0 * ut * forward
     return (law["is"] * (forward ** 2 - reverse ** 2) * (1.0 + law["lambda"] * vds)
             / (1.0 + law["theta1"] * overdrive + law["theta2"] * overdrive ** 2))
@@ -98,9 +98,12 @@ def fit_law(name, sweeps, ut, centre, width, floor=1e-7, fixed=None):
         scales.append(size)
 
     free = [parameter for parameter in LAW_PARAMETERS[1:] if parameter not in fixed]
-    start = {"vt": 0.45, "n": 1.3, "gamma": 0.1, "theta1": 0.5, "theta2": 0.0, "sigma": 0.02, "lambda": 0.05}
-    lower = {"vt": -0.5, "n": 1.0, "gamma": -0.5, "theta1": 0.0, "theta2": 0.0, "sigma": -0.5, "lambda": 0.0}
-    upper = {"vt": 1.5, "n": 3.0, "gamma": 1.0, "theta1": 20.0, "theta2": 50.0, "sigma": 0.5, "lambda": 2.0}
+    start = {"vt": 0.45, "n": 1.3, "gamma": 0.1, "theta1": 0.5, "theta2": 0.0, "sigma": 0.02, "lambda": 0.05,
+             "kappa": 1.0}
+    lower = {"vt": -0.5, "n": 1.0, "gamma": -0.5, "theta1": 0.0, "theta2": 0.0, "sigma": -0.5, "lambda": 0.0,
+             "kappa": 0.5}
+    upper = {"vt": 1.5, "n": 3.0, "gamma": 1.0, "theta1": 20.0, "theta2": 50.0, "sigma": 0.5, "lambda": 2.0,
+             "kappa": 5.0}
 
     def unpack(x):
         law = dict(fixed, **dict(zip(free, x[:len(free)])))
@@ -150,3 +153,63 @@ def capacitance_matrix(admittance, frequency):
     if not np.all(np.isfinite(matrix)):
         raise FitError("the admittance matrix holds a value that is not finite")
     return matrix.imag / (2.0 * math.pi * frequency)
+
+
+def logistic_step(x, knee, width):
+    """One below the knee, zero above it."""
+    return 1.0 / (1.0 + np.exp(np.clip((x - knee) / width, -60.0, 60.0)))
+
+
+def fit_drain_charge(drain, source, capacitance, knee_range, tolerance=0.02):
+    """Nonlinear drain charge of a cascode from its drain column at offset biases.
+
+    drain and source are the offsets of the cascode's drain and source from
+    their bias, one pair a point, and capacitance[point][row] is the charge
+    on each row's node per volt on the drain. Each row is fitted with
+    c0 + slope * x + step * s(x), where x = drain - alpha * source and s is a
+    logistic step that rises below the knee as the device nears triode. The
+    rows share alpha, the knee (within knee_range) and the width.
+
+    Returns alpha, knee, width, the slope and step of each row and the
+    largest error, which must stay within tolerance of the first row's
+    capacitance at the bias.
+    """
+    drain, source = (np.asarray(values, dtype=float) for values in (drain, source))
+    capacitance = np.asarray(capacitance, dtype=float)
+    if capacitance.ndim != 2 or capacitance.shape[0] != len(drain) or len(drain) != len(source):
+        raise FitError("drain charge: the offsets and the capacitance columns differ in length")
+    if not np.all(np.isfinite(capacitance)):
+        raise FitError("drain charge: a capacitance is not finite")
+    if len(np.unique(source)) < 2 or len(drain) < 12:
+        raise FitError("drain charge: too few points, or a single source offset")
+    scale = float(np.max(np.abs(capacitance)))
+    if not scale > 0:
+        raise FitError("drain charge: no capacitance on the drain")
+    data = capacitance / scale
+
+    def design(alpha, knee, width):
+        x = drain - alpha * source
+        return np.stack([np.ones_like(x), x, logistic_step(x, knee, width)], axis=1)
+
+    def residual(parameters):
+        matrix = design(*parameters)
+        coefficients, *_ = np.linalg.lstsq(matrix, data, rcond=None)
+        return (matrix @ coefficients - data).ravel()
+
+    low, high = knee_range
+    result = least_squares(residual, [0.5, min(max(-0.4, low), high), 0.05],
+                           bounds=([-1.0, low, 0.01], [2.0, high, 0.2]), x_scale="jac")
+    if not result.success:
+        raise FitError(f"drain charge: the fit did not converge ({result.message})")
+    alpha, knee, width = (float(value) for value in result.x)
+    matrix = design(alpha, knee, width)
+    coefficients, *_ = np.linalg.lstsq(matrix, data, rcond=None)
+    error = float(np.max(np.abs(matrix @ coefficients - data))) * scale
+    at_bias = np.abs(capacitance[np.argmin(np.abs(drain) + np.abs(source)), 0])
+    if error > tolerance * at_bias:
+        raise FitError(f"drain charge: largest error {error * 1e15:.2f} fF, over {100 * tolerance:g} % "
+                       f"of the drain's {at_bias * 1e15:.1f} fF")
+    coefficients = coefficients * scale
+    return {"alpha": alpha, "knee": knee, "width": width,
+            "slopes": [float(value) for value in coefficients[1]],
+            "steps": [float(value) for value in coefficients[2]], "error": error}

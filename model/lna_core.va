@@ -16,6 +16,7 @@ module lna_core_va(gp, gn, srcp, srcn, tail, cp, cn, dp, dn, imain, iaux, vcas, 
     parameter real m1_theta2 = 0.0 from [0:inf);
     parameter real m1_sigma = 0.0;
     parameter real m1_lambda = 0.0;
+    parameter real m1_kappa = 1.0 from (0:inf);
 
     // cascodes M3
     parameter real m3_is = 80e-3 from (0:inf);
@@ -26,6 +27,7 @@ module lna_core_va(gp, gn, srcp, srcn, tail, cp, cn, dp, dn, imain, iaux, vcas, 
     parameter real m3_theta2 = 0.0 from [0:inf);
     parameter real m3_sigma = 0.0;
     parameter real m3_lambda = 0.0;
+    parameter real m3_kappa = 1.0 from (0:inf);
 
     // auxiliary pair M2
     parameter real m2_is = 8e-3 from (0:inf);
@@ -36,6 +38,7 @@ module lna_core_va(gp, gn, srcp, srcn, tail, cp, cn, dp, dn, imain, iaux, vcas, 
     parameter real m2_theta2 = 0.0 from [0:inf);
     parameter real m2_sigma = 0.0;
     parameter real m2_lambda = 0.0;
+    parameter real m2_kappa = 1.0 from (0:inf);
 
     // main tail mirror, reference and output share one law
     parameter real mm_is_ref = 0.5e-3 from (0:inf);
@@ -47,6 +50,7 @@ module lna_core_va(gp, gn, srcp, srcn, tail, cp, cn, dp, dn, imain, iaux, vcas, 
     parameter real mm_theta2 = 0.0 from [0:inf);
     parameter real mm_sigma = 0.0;
     parameter real mm_lambda = 0.0;
+    parameter real mm_kappa = 1.0 from (0:inf);
 
     // auxiliary tail mirror
     parameter real am_is_ref = 2e-3 from (0:inf);
@@ -58,6 +62,16 @@ module lna_core_va(gp, gn, srcp, srcn, tail, cp, cn, dp, dn, imain, iaux, vcas, 
     parameter real am_theta2 = 0.0 from [0:inf);
     parameter real am_sigma = 0.0;
     parameter real am_lambda = 0.0;
+    parameter real am_kappa = 1.0 from (0:inf);
+
+    // cascode drain charge beyond the matrix, for M3 near triode
+    parameter real m3_q_alpha = 0.5;
+    parameter real m3_q_bias = 0.0;
+    parameter real m3_q_knee = -0.5;
+    parameter real m3_q_width = 0.05 from (0:inf);
+    parameter real m3_q_drain_slope = 0.0, m3_q_drain_step = 0.0;
+    parameter real m3_q_gate_slope = 0.0, m3_q_gate_step = 0.0;
+    parameter real m3_q_source_slope = 0.0, m3_q_source_step = 0.0;
 
     // capacitance matrix at the bias: charge on the first node per volt on the second
     parameter real c_gp_gp = 0.0, c_gp_gn = 0.0, c_gp_srcp = 0.0, c_gp_cp = 0.0;
@@ -75,7 +89,8 @@ module lna_core_va(gp, gn, srcp, srcn, tail, cp, cn, dp, dn, imain, iaux, vcas, 
     parameter real c_auxs_auxs = 0.0, c_auxs_cp = 0.0, c_auxs_cn = 0.0, c_auxs_dp = 0.0, c_auxs_dn = 0.0, c_auxs_iaux = 0.0;
 
     // EKV law taken from the source, with a linear body effect, DIBL,
-    // channel-length modulation and mobility loss; vss is the body.
+    // channel-length modulation and mobility loss; vss is the body. kappa
+    // stretches the drain voltage at which the reverse current dies out.
     analog function real softplus;
         input x;
         real x;
@@ -88,14 +103,14 @@ module lna_core_va(gp, gn, srcp, srcn, tail, cp, cn, dp, dn, imain, iaux, vcas, 
     endfunction
 
     analog function real forward_current;
-        input vg, vd, vs, is, vt, n, gamma, theta1, theta2, sigma, lambda, ut;
-        real vg, vd, vs, is, vt, n, gamma, theta1, theta2, sigma, lambda, ut;
+        input vg, vd, vs, is, vt, n, gamma, theta1, theta2, sigma, lambda, kappa, ut;
+        real vg, vd, vs, is, vt, n, gamma, theta1, theta2, sigma, lambda, kappa, ut;
         real vds, vp, forward, reverse, overdrive;
         begin
             vds = vd - vs;
             vp = (vg - vs - vt - gamma * vs + sigma * vds) / n;
             forward = softplus(vp / (2.0 * ut));
-            reverse = softplus((vp - vds) / (2.0 * ut));
+            reverse = softplus((vp - vds / kappa) / (2.0 * ut));
             overdrive = 2.0 * ut * forward;
             forward_current = is * (forward * forward - reverse * reverse) * (1.0 + lambda * vds)
                 / (1.0 + theta1 * overdrive + theta2 * overdrive * overdrive);
@@ -104,48 +119,71 @@ module lna_core_va(gp, gn, srcp, srcn, tail, cp, cn, dp, dn, imain, iaux, vcas, 
 
     // Swap drain and source when reversed, so CLM and DIBL act on |vds|.
     analog function real drain_current;
-        input vg, vd, vs, is, vt, n, gamma, theta1, theta2, sigma, lambda, ut;
-        real vg, vd, vs, is, vt, n, gamma, theta1, theta2, sigma, lambda, ut;
+        input vg, vd, vs, is, vt, n, gamma, theta1, theta2, sigma, lambda, kappa, ut;
+        real vg, vd, vs, is, vt, n, gamma, theta1, theta2, sigma, lambda, kappa, ut;
         begin
             if (vd >= vs)
-                drain_current = forward_current(vg, vd, vs, is, vt, n, gamma, theta1, theta2, sigma, lambda, ut);
+                drain_current = forward_current(vg, vd, vs, is, vt, n, gamma, theta1, theta2, sigma, lambda, kappa, ut);
             else
-                drain_current = -forward_current(vg, vs, vd, is, vt, n, gamma, theta1, theta2, sigma, lambda, ut);
+                drain_current = -forward_current(vg, vs, vd, is, vt, n, gamma, theta1, theta2, sigma, lambda, kappa, ut);
         end
     endfunction
 
-    real ut;
+    // Charge of slope * x + step * (s(x) - s(0)) farads, with s a logistic step
+    // that rises below the knee, so the matrix alone holds at the bias.
+    analog function real drain_charge;
+        input x, knee, width, slope, step;
+        real x, knee, width, slope, step;
+        real at_bias;
+        begin
+            at_bias = 1.0 / (1.0 + exp(-knee / width));
+            drain_charge = slope * x * x / 2.0 + step * (x - width * softplus((x - knee) / width)
+                + width * softplus(-knee / width) - at_bias * x);
+        end
+    endfunction
+
+    real ut, xp, xn;
 
     analog begin
         ut = $vt;
 
         // main pair
         I(cp, srcp) <+ drain_current(V(gp, vss), V(cp, vss), V(srcp, vss),
-            m1_is, m1_vt, m1_n, m1_gamma, m1_theta1, m1_theta2, m1_sigma, m1_lambda, ut);
+            m1_is, m1_vt, m1_n, m1_gamma, m1_theta1, m1_theta2, m1_sigma, m1_lambda, m1_kappa, ut);
         I(cn, srcn) <+ drain_current(V(gn, vss), V(cn, vss), V(srcn, vss),
-            m1_is, m1_vt, m1_n, m1_gamma, m1_theta1, m1_theta2, m1_sigma, m1_lambda, ut);
+            m1_is, m1_vt, m1_n, m1_gamma, m1_theta1, m1_theta2, m1_sigma, m1_lambda, m1_kappa, ut);
 
         // cascodes
         I(dp, cp) <+ drain_current(V(vcas, vss), V(dp, vss), V(cp, vss),
-            m3_is, m3_vt, m3_n, m3_gamma, m3_theta1, m3_theta2, m3_sigma, m3_lambda, ut);
+            m3_is, m3_vt, m3_n, m3_gamma, m3_theta1, m3_theta2, m3_sigma, m3_lambda, m3_kappa, ut);
         I(dn, cn) <+ drain_current(V(vcas, vss), V(dn, vss), V(cn, vss),
-            m3_is, m3_vt, m3_n, m3_gamma, m3_theta1, m3_theta2, m3_sigma, m3_lambda, ut);
+            m3_is, m3_vt, m3_n, m3_gamma, m3_theta1, m3_theta2, m3_sigma, m3_lambda, m3_kappa, ut);
 
         // auxiliary pair, gate on its own side's cascode node
         I(dp, auxs) <+ drain_current(V(cp, vss), V(dp, vss), V(auxs, vss),
-            m2_is, m2_vt, m2_n, m2_gamma, m2_theta1, m2_theta2, m2_sigma, m2_lambda, ut);
+            m2_is, m2_vt, m2_n, m2_gamma, m2_theta1, m2_theta2, m2_sigma, m2_lambda, m2_kappa, ut);
         I(dn, auxs) <+ drain_current(V(cn, vss), V(dn, vss), V(auxs, vss),
-            m2_is, m2_vt, m2_n, m2_gamma, m2_theta1, m2_theta2, m2_sigma, m2_lambda, ut);
+            m2_is, m2_vt, m2_n, m2_gamma, m2_theta1, m2_theta2, m2_sigma, m2_lambda, m2_kappa, ut);
 
         // tail mirrors
         I(imain, vss) <+ drain_current(V(imain, vss), V(imain, vss), 0.0,
-            mm_is_ref, mm_vt, mm_n, mm_gamma, mm_theta1, mm_theta2, mm_sigma, mm_lambda, ut);
+            mm_is_ref, mm_vt, mm_n, mm_gamma, mm_theta1, mm_theta2, mm_sigma, mm_lambda, mm_kappa, ut);
         I(tail, vss) <+ drain_current(V(imain, vss), V(tail, vss), 0.0,
-            mm_is_out, mm_vt, mm_n, mm_gamma, mm_theta1, mm_theta2, mm_sigma, mm_lambda, ut);
+            mm_is_out, mm_vt, mm_n, mm_gamma, mm_theta1, mm_theta2, mm_sigma, mm_lambda, mm_kappa, ut);
         I(iaux, vss) <+ drain_current(V(iaux, vss), V(iaux, vss), 0.0,
-            am_is_ref, am_vt, am_n, am_gamma, am_theta1, am_theta2, am_sigma, am_lambda, ut);
+            am_is_ref, am_vt, am_n, am_gamma, am_theta1, am_theta2, am_sigma, am_lambda, am_kappa, ut);
         I(auxs, vss) <+ drain_current(V(iaux, vss), V(auxs, vss), 0.0,
-            am_is_out, am_vt, am_n, am_gamma, am_theta1, am_theta2, am_sigma, am_lambda, ut);
+            am_is_out, am_vt, am_n, am_gamma, am_theta1, am_theta2, am_sigma, am_lambda, am_kappa, ut);
+
+        // cascode drain charge, on the drain, the cascode gate and the cascode node
+        xp = V(dp, vss) - m3_q_alpha * V(cp, vss) - (1.0 - m3_q_alpha) * V(vcas, vss) - m3_q_bias;
+        xn = V(dn, vss) - m3_q_alpha * V(cn, vss) - (1.0 - m3_q_alpha) * V(vcas, vss) - m3_q_bias;
+        I(dp, vss) <+ ddt(drain_charge(xp, m3_q_knee, m3_q_width, m3_q_drain_slope, m3_q_drain_step));
+        I(dn, vss) <+ ddt(drain_charge(xn, m3_q_knee, m3_q_width, m3_q_drain_slope, m3_q_drain_step));
+        I(cp, vss) <+ ddt(drain_charge(xp, m3_q_knee, m3_q_width, m3_q_source_slope, m3_q_source_step));
+        I(cn, vss) <+ ddt(drain_charge(xn, m3_q_knee, m3_q_width, m3_q_source_slope, m3_q_source_step));
+        I(vcas, vss) <+ ddt(drain_charge(xp, m3_q_knee, m3_q_width, m3_q_gate_slope, m3_q_gate_step)
+            + drain_charge(xn, m3_q_knee, m3_q_width, m3_q_gate_slope, m3_q_gate_step));
 
         // capacitances, a linear charge on each node
         I(gp, vss) <+ ddt(c_gp_gp * V(gp, vss) + c_gp_gn * V(gn, vss) + c_gp_srcp * V(srcp, vss) +

@@ -18,7 +18,7 @@ import core_model  # noqa: E402
 
 UT = thermal_voltage(27)
 KNOWN = {"is": 2.0e-3, "vt": 0.42, "n": 1.35, "gamma": 0.12, "theta1": 1.8, "theta2": 0.6,
-         "sigma": 0.04, "lambda": 0.15}
+         "sigma": 0.04, "lambda": 0.15, "kappa": 1.3}
 
 
 def sweeps(law, drains=(0.6, 0.9, 1.2), sources=(0.2, 0.3)):
@@ -49,6 +49,7 @@ def test_known_law_is_recovered():
     assert abs(fitted["gamma"] - KNOWN["gamma"]) < 5e-3
     assert abs(fitted["sigma"] - KNOWN["sigma"]) < 2e-3
     assert abs(fitted["lambda"] - KNOWN["lambda"]) < 5e-3
+    assert abs(fitted["kappa"] / KNOWN["kappa"] - 1) < 0.02
 
     # the current and its derivatives at the bias matter to IM3
     for expected, got in zip(derivatives(KNOWN, 1.0, 0.9, 0.3), derivatives(fitted, 1.0, 0.9, 0.3)):
@@ -150,6 +151,9 @@ def test_compiled_model_follows_the_python_law(tmp_path):
         f".model fitted lna_core_va {card}",
         "Vgp gp 0 1.0", "Vcp cp 0 0.9", "Vsrcp srcp 0 0.3",
         *(f"V{port} {port} 0 0" for port in core_model.PORTS if port not in ("gp", "cp", "srcp")),
+        # Converge the source currents well inside the comparison's tolerance;
+        # the default reltol leaves them 0.1 % out near the knee.
+        ".options reltol=1e-7",
         ".control", "set wr_singlescale", "set wr_vecnames",
         "dc vgp 0.5 1.3 0.05", "wrdata law.dat i(vsrcp)", ".endc", ".end",
     ])
