@@ -341,12 +341,12 @@ def card(laws, caps, charge):
     for key in ("m1", "m3", "m2"):
         law = laws[key]
         lines.append("+ " + " ".join(f"{key}_{name}={law[name]:.6g}" for name in
-                                     ("is", "vt", "n", "gamma", "theta1", "theta2", "sigma", "lambda", "kappa")))
+                                     ("is", "vt", "n", "gamma", "theta1", "theta2", "sigma", "lambda", "kappa", "vclm")))
     for key in ("mm", "am"):
         law = laws[key]["ref"]
         lines.append(f"+ {key}_is_ref={law['is']:.6g} {key}_is_out={laws[key]['out']['is']:.6g} "
                      + " ".join(f"{key}_{name}={law[name]:.6g}" for name in
-                                ("vt", "n", "gamma", "theta1", "theta2", "sigma", "lambda", "kappa")))
+                                ("vt", "n", "gamma", "theta1", "theta2", "sigma", "lambda", "kappa", "vclm")))
     lines.append(f"+ m3_q_alpha={charge['alpha']:.6g} m3_q_bias={charge['bias']:.6g} "
                  f"m3_q_knee={charge['knee']:.6g} m3_q_width={charge['width']:.6g}")
     lines.append("+ " + " ".join(f"m3_q_{row}_slope={slope:.5g} m3_q_{row}_step={step:.5g}" for row, slope, step in

@@ -289,12 +289,14 @@ Behavioural model
 
 model/lna_core.va is a drop-in for lna_core with the same ports, compiled by
 OpenVAF (``make model``). Each device is an EKV law taken from its source,
-with a linear body term, DIBL, channel-length modulation and mobility loss,
-so each pair is limited by its own tail current. The auxiliary pair's current
-depends on its drain voltage as well as its gate. The capacitances are the
-2.1 GHz capacitance matrix of the extracted core at its bias, kept whole
-because Cdg and Cgd differ. The model bench fits the laws and the matrix at
-its corner from DC sweeps and an AC run of the extracted core, then runs the
+with a linear body term, DIBL, channel-length modulation that grows as the
+log of VDS, mobility loss and a fitted saturation knee, so each pair is
+limited by its own tail current. The auxiliary pair's current depends on its
+drain voltage as well as its gate. The capacitances are the 2.1 GHz
+capacitance matrix of the extracted core at its bias, kept whole because Cdg
+and Cgd differ, and a nonlinear charge on each cascode that rises as it nears
+triode. The model bench fits the laws, the matrix and the cascode charge at
+its corner from DC sweeps and AC runs of the extracted core, then runs the
 -25 dBm two-tone on the model and on the transistors. Use the model card that
 the bench writes (lna_core_fit.model in its run folder) with an ``N`` instance
 in place of the core.

@@ -612,6 +612,74 @@ drove the cascode's lambda negative and left the transient unable to start
 were taken out, lambda is bounded at zero, and ff_hot stays the corner with
 the least margin (-1.17 dB against the 1.5 dB limit).
 
+Cascodes near triode in the behavioural core
+--------------------------------------------
+
+After the core was redrawn, the model bench read IIP3 2.32 dB high at ff_hot
+(+2.27 against -0.05 dBm, ``signoff run signoff/apd_lna.toml`` at 6a80eda),
+with the upper product 4.6 dB better than on the transistors. The error stayed
+with the auxiliary tail off and grew with the main current, so the main path
+was at fault. Each group of the model's devices was then replaced by
+transistors, with their capacitance taken out of the matrix. A transistor
+tail mirror or main pair moved the model's IIP3 by less than 0.15 dB, but
+transistor cascodes brought it to +0.22 dBm. The old cascode law in the
+extracted core gave +1.97 dBm.
+
+At ff_hot M3 has 0.55 V of VDS, and the -25 dBm drain swing takes it down to
+0.24 V. There its gate-drain charge rises, and the drain's capacitance goes
+from 203 fF at the bias to 228 fF with the drain 0.35 V lower and the cascode
+node held. Its output
+conductance also turns up steeply near 0.2 V, to 11.7 mS with the drain 0.4 V
+lower and the cascode node following, where the old law gave 8.0 mS. The law's
+threshold is fitted high (0.69 V) to follow the gate sweeps, so its knee sat
+too low. The model now has three more parts, which the bench fits at every
+corner:
+
+- kappa divides VDS in each law's reverse term, so the knee is placed by the
+  drain sweeps rather than by the threshold.
+- vclm makes channel-length modulation grow as the log of VDS. The old linear
+  term bent each cascode's drain current twice as much as the transistors do.
+- Each cascode has a charge on its drain, its gate and the cascode node. The
+  bench takes the drain column at 2.1 GHz with the drain moved up to 0.45 V
+  either way at three cascode-node offsets, and fits each row with a linear
+  term and a logistic step in V(dp) - alpha V(cp) - (1 - alpha) V(vcas). At
+  ff_hot alpha is 0.59 and the largest error 2.7 fF.
+
+In the extracted core with only the cascodes behavioural, the charge brought
+IIP3 from 1.97 to 0.90 dBm, and with the new law it is 0.68 dBm while the
+lower product moved from 2.53 to 3.79 dBm (3.51 on the transistors). A local
+polynomial fit of the cascode's DC current gave 0.29 dBm, so most of what is
+left is the law's drain dependence. The model bench, run at the five corners
+on the code of this entry, then gave these differences:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (dB)
+     - Now (dB)
+   * - tt
+     - -0.91
+     - 0.20
+   * - ss_hot
+     - 0.38
+     - 0.08
+   * - ss_cold
+     - 0.12
+     - 0.02
+   * - ff_hot
+     - 2.32
+     - 0.92
+   * - ff_cold
+     - 0.00
+     - 0.47
+
+Note that vclm lands on its 50 mV floor at most corners and the main mirror's
+lambda on its ceiling of 10 at four, so the parameters are not device
+physics. The op of the model deck at ff_hot now prints a singular-matrix
+warning on cp before gmin stepping finds it. The level sweeps on the
+behavioural core were recorded before this change.
+
 M1 drain path over its budget
 -----------------------------
 

@@ -7,7 +7,7 @@ from scipy.optimize import least_squares
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
-LAW_PARAMETERS = ("is", "vt", "n", "gamma", "theta1", "theta2", "sigma", "lambda", "kappa")
+LAW_PARAMETERS = ("is", "vt", "n", "gamma", "theta1", "theta2", "sigma", "lambda", "kappa", "vclm")
 
 
 class FitError(Exception):
@@ -29,7 +29,9 @@ def forward_current(law, vg, vd, vs, ut):
     forward = softplus(vp / (2.0 * ut))
     reverse = softplus((vp - vds / law["kappa"]) / (2.0 * ut))
     overdrive = 2.0 * ut * forward
-    return (law["is"] * (forward ** 2 - reverse ** 2) * (1.0 + law["lambda"] * vds)
+    # drain_current evaluates both orientations, so keep the unused one finite
+    modulation = law["lambda"] * law["vclm"] * np.log1p(np.maximum(vds, 0.0) / law["vclm"])
+    return (law["is"] * (forward ** 2 - reverse ** 2) * (1.0 + modulation)
             / (1.0 + law["theta1"] * overdrive + law["theta2"] * overdrive ** 2))
 
 
@@ -99,11 +101,11 @@ def fit_law(name, sweeps, ut, centre, width, floor=1e-7, fixed=None):
 
     free = [parameter for parameter in LAW_PARAMETERS[1:] if parameter not in fixed]
     start = {"vt": 0.45, "n": 1.3, "gamma": 0.1, "theta1": 0.5, "theta2": 0.0, "sigma": 0.02, "lambda": 0.05,
-             "kappa": 1.0}
+             "kappa": 1.0, "vclm": 1.0}
     lower = {"vt": -0.5, "n": 1.0, "gamma": -0.5, "theta1": 0.0, "theta2": 0.0, "sigma": -0.5, "lambda": 0.0,
-             "kappa": 0.5}
-    upper = {"vt": 1.5, "n": 3.0, "gamma": 1.0, "theta1": 20.0, "theta2": 50.0, "sigma": 0.5, "lambda": 2.0,
-             "kappa": 5.0}
+             "kappa": 0.5, "vclm": 0.05}
+    upper = {"vt": 1.5, "n": 3.0, "gamma": 1.0, "theta1": 20.0, "theta2": 50.0, "sigma": 0.5, "lambda": 10.0,
+             "kappa": 5.0, "vclm": 100.0}
 
     def unpack(x):
         law = dict(fixed, **dict(zip(free, x[:len(free)])))

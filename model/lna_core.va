@@ -17,6 +17,7 @@ module lna_core_va(gp, gn, srcp, srcn, tail, cp, cn, dp, dn, imain, iaux, vcas, 
     parameter real m1_sigma = 0.0;
     parameter real m1_lambda = 0.0;
     parameter real m1_kappa = 1.0 from (0:inf);
+    parameter real m1_vclm = 1e9 from (0:inf);
 
     // cascodes M3
     parameter real m3_is = 80e-3 from (0:inf);
@@ -28,6 +29,7 @@ module lna_core_va(gp, gn, srcp, srcn, tail, cp, cn, dp, dn, imain, iaux, vcas, 
     parameter real m3_sigma = 0.0;
     parameter real m3_lambda = 0.0;
     parameter real m3_kappa = 1.0 from (0:inf);
+    parameter real m3_vclm = 1e9 from (0:inf);
 
     // auxiliary pair M2
     parameter real m2_is = 8e-3 from (0:inf);
@@ -39,6 +41,7 @@ module lna_core_va(gp, gn, srcp, srcn, tail, cp, cn, dp, dn, imain, iaux, vcas, 
     parameter real m2_sigma = 0.0;
     parameter real m2_lambda = 0.0;
     parameter real m2_kappa = 1.0 from (0:inf);
+    parameter real m2_vclm = 1e9 from (0:inf);
 
     // main tail mirror, reference and output share one law
     parameter real mm_is_ref = 0.5e-3 from (0:inf);
@@ -51,6 +54,7 @@ module lna_core_va(gp, gn, srcp, srcn, tail, cp, cn, dp, dn, imain, iaux, vcas, 
     parameter real mm_sigma = 0.0;
     parameter real mm_lambda = 0.0;
     parameter real mm_kappa = 1.0 from (0:inf);
+    parameter real mm_vclm = 1e9 from (0:inf);
 
     // auxiliary tail mirror
     parameter real am_is_ref = 2e-3 from (0:inf);
@@ -63,6 +67,7 @@ module lna_core_va(gp, gn, srcp, srcn, tail, cp, cn, dp, dn, imain, iaux, vcas, 
     parameter real am_sigma = 0.0;
     parameter real am_lambda = 0.0;
     parameter real am_kappa = 1.0 from (0:inf);
+    parameter real am_vclm = 1e9 from (0:inf);
 
     // cascode drain charge beyond the matrix, for M3 near triode
     parameter real m3_q_alpha = 0.5;
@@ -90,7 +95,8 @@ module lna_core_va(gp, gn, srcp, srcn, tail, cp, cn, dp, dn, imain, iaux, vcas, 
 
     // EKV law taken from the source, with a linear body effect, DIBL,
     // channel-length modulation and mobility loss; vss is the body. kappa
-    // stretches the drain voltage at which the reverse current dies out.
+    // stretches the drain voltage at which the reverse current dies out, and
+    // the modulation grows as the log of VDS over vclm (linear when vclm is large).
     analog function real softplus;
         input x;
         real x;
@@ -103,8 +109,8 @@ module lna_core_va(gp, gn, srcp, srcn, tail, cp, cn, dp, dn, imain, iaux, vcas, 
     endfunction
 
     analog function real forward_current;
-        input vg, vd, vs, is, vt, n, gamma, theta1, theta2, sigma, lambda, kappa, ut;
-        real vg, vd, vs, is, vt, n, gamma, theta1, theta2, sigma, lambda, kappa, ut;
+        input vg, vd, vs, is, vt, n, gamma, theta1, theta2, sigma, lambda, kappa, vclm, ut;
+        real vg, vd, vs, is, vt, n, gamma, theta1, theta2, sigma, lambda, kappa, vclm, ut;
         real vds, vp, forward, reverse, overdrive;
         begin
             vds = vd - vs;
@@ -112,20 +118,21 @@ module lna_core_va(gp, gn, srcp, srcn, tail, cp, cn, dp, dn, imain, iaux, vcas, 
             forward = softplus(vp / (2.0 * ut));
             reverse = softplus((vp - vds / kappa) / (2.0 * ut));
             overdrive = 2.0 * ut * forward;
-            forward_current = is * (forward * forward - reverse * reverse) * (1.0 + lambda * vds)
+            forward_current = is * (forward * forward - reverse * reverse)
+                * (1.0 + lambda * vclm * ln(1.0 + vds / vclm))
                 / (1.0 + theta1 * overdrive + theta2 * overdrive * overdrive);
         end
     endfunction
 
     // Swap drain and source when reversed, so CLM and DIBL act on |vds|.
     analog function real drain_current;
-        input vg, vd, vs, is, vt, n, gamma, theta1, theta2, sigma, lambda, kappa, ut;
-        real vg, vd, vs, is, vt, n, gamma, theta1, theta2, sigma, lambda, kappa, ut;
+        input vg, vd, vs, is, vt, n, gamma, theta1, theta2, sigma, lambda, kappa, vclm, ut;
+        real vg, vd, vs, is, vt, n, gamma, theta1, theta2, sigma, lambda, kappa, vclm, ut;
         begin
             if (vd >= vs)
-                drain_current = forward_current(vg, vd, vs, is, vt, n, gamma, theta1, theta2, sigma, lambda, kappa, ut);
+                drain_current = forward_current(vg, vd, vs, is, vt, n, gamma, theta1, theta2, sigma, lambda, kappa, vclm, ut);
             else
-                drain_current = -forward_current(vg, vs, vd, is, vt, n, gamma, theta1, theta2, sigma, lambda, kappa, ut);
+                drain_current = -forward_current(vg, vs, vd, is, vt, n, gamma, theta1, theta2, sigma, lambda, kappa, vclm, ut);
         end
     endfunction
 
@@ -149,31 +156,31 @@ module lna_core_va(gp, gn, srcp, srcn, tail, cp, cn, dp, dn, imain, iaux, vcas, 
 
         // main pair
         I(cp, srcp) <+ drain_current(V(gp, vss), V(cp, vss), V(srcp, vss),
-            m1_is, m1_vt, m1_n, m1_gamma, m1_theta1, m1_theta2, m1_sigma, m1_lambda, m1_kappa, ut);
+            m1_is, m1_vt, m1_n, m1_gamma, m1_theta1, m1_theta2, m1_sigma, m1_lambda, m1_kappa, m1_vclm, ut);
         I(cn, srcn) <+ drain_current(V(gn, vss), V(cn, vss), V(srcn, vss),
-            m1_is, m1_vt, m1_n, m1_gamma, m1_theta1, m1_theta2, m1_sigma, m1_lambda, m1_kappa, ut);
+            m1_is, m1_vt, m1_n, m1_gamma, m1_theta1, m1_theta2, m1_sigma, m1_lambda, m1_kappa, m1_vclm, ut);
 
         // cascodes
         I(dp, cp) <+ drain_current(V(vcas, vss), V(dp, vss), V(cp, vss),
-            m3_is, m3_vt, m3_n, m3_gamma, m3_theta1, m3_theta2, m3_sigma, m3_lambda, m3_kappa, ut);
+            m3_is, m3_vt, m3_n, m3_gamma, m3_theta1, m3_theta2, m3_sigma, m3_lambda, m3_kappa, m3_vclm, ut);
         I(dn, cn) <+ drain_current(V(vcas, vss), V(dn, vss), V(cn, vss),
-            m3_is, m3_vt, m3_n, m3_gamma, m3_theta1, m3_theta2, m3_sigma, m3_lambda, m3_kappa, ut);
+            m3_is, m3_vt, m3_n, m3_gamma, m3_theta1, m3_theta2, m3_sigma, m3_lambda, m3_kappa, m3_vclm, ut);
 
         // auxiliary pair, gate on its own side's cascode node
         I(dp, auxs) <+ drain_current(V(cp, vss), V(dp, vss), V(auxs, vss),
-            m2_is, m2_vt, m2_n, m2_gamma, m2_theta1, m2_theta2, m2_sigma, m2_lambda, m2_kappa, ut);
+            m2_is, m2_vt, m2_n, m2_gamma, m2_theta1, m2_theta2, m2_sigma, m2_lambda, m2_kappa, m2_vclm, ut);
         I(dn, auxs) <+ drain_current(V(cn, vss), V(dn, vss), V(auxs, vss),
-            m2_is, m2_vt, m2_n, m2_gamma, m2_theta1, m2_theta2, m2_sigma, m2_lambda, m2_kappa, ut);
+            m2_is, m2_vt, m2_n, m2_gamma, m2_theta1, m2_theta2, m2_sigma, m2_lambda, m2_kappa, m2_vclm, ut);
 
         // tail mirrors
         I(imain, vss) <+ drain_current(V(imain, vss), V(imain, vss), 0.0,
-            mm_is_ref, mm_vt, mm_n, mm_gamma, mm_theta1, mm_theta2, mm_sigma, mm_lambda, mm_kappa, ut);
+            mm_is_ref, mm_vt, mm_n, mm_gamma, mm_theta1, mm_theta2, mm_sigma, mm_lambda, mm_kappa, mm_vclm, ut);
         I(tail, vss) <+ drain_current(V(imain, vss), V(tail, vss), 0.0,
-            mm_is_out, mm_vt, mm_n, mm_gamma, mm_theta1, mm_theta2, mm_sigma, mm_lambda, mm_kappa, ut);
+            mm_is_out, mm_vt, mm_n, mm_gamma, mm_theta1, mm_theta2, mm_sigma, mm_lambda, mm_kappa, mm_vclm, ut);
         I(iaux, vss) <+ drain_current(V(iaux, vss), V(iaux, vss), 0.0,
-            am_is_ref, am_vt, am_n, am_gamma, am_theta1, am_theta2, am_sigma, am_lambda, am_kappa, ut);
+            am_is_ref, am_vt, am_n, am_gamma, am_theta1, am_theta2, am_sigma, am_lambda, am_kappa, am_vclm, ut);
         I(auxs, vss) <+ drain_current(V(iaux, vss), V(auxs, vss), 0.0,
-            am_is_out, am_vt, am_n, am_gamma, am_theta1, am_theta2, am_sigma, am_lambda, am_kappa, ut);
+            am_is_out, am_vt, am_n, am_gamma, am_theta1, am_theta2, am_sigma, am_lambda, am_kappa, am_vclm, ut);
 
         // cascode drain charge, on the drain, the cascode gate and the cascode node
         xp = V(dp, vss) - m3_q_alpha * V(cp, vss) - (1.0 - m3_q_alpha) * V(vcas, vss) - m3_q_bias;
