@@ -28,9 +28,10 @@ signoff: layout model
 	signoff run $(CONFIG)
 	signoff run signoff/crossings.toml
 
-# recorded two-tone level sweep at tt on the extracted core
+# recorded two-tone level sweep at tt and ff_cold, extracted core and main bias
 sweep: layout
 	signoff extract signoff/lna_core.toml lna_core
+	signoff extract signoff/bias_cgm.toml bias_cgm
 	$(PYTHON) doc/level_sweep.py
 
 # behavioural core, compiled for ngspice
@@ -42,21 +43,25 @@ build/model/lna_core.osdi: model/lna_core.va
 
 # level sweeps and compression on the behavioural core at every corner
 model-sweep: layout model
+	signoff extract signoff/bias_cgm.toml bias_cgm
 	$(PYTHON) doc/model_sweep.py
 
-# S-parameter files of the five locked corners, extracted core
+# S-parameter files of the five locked corners, extracted core and main bias
 touchstone: layout model
 	signoff extract signoff/lna_core.toml lna_core
+	signoff extract signoff/bias_cgm.toml bias_cgm
 	$(PYTHON) doc/touchstone.py
 
-# two-tone IIP3 after 30 ns and after 200 ns at tt, extracted core
+# two-tone IIP3 after 30 ns and after 200 ns at tt, extracted core and main bias
 settled: layout
 	signoff extract signoff/lna_core.toml lna_core
+	signoff extract signoff/bias_cgm.toml bias_cgm
 	$(PYTHON) doc/settled_iip3.py
 
-# two-tone tolerance ladder at tt and ff_cold, extracted core
+# two-tone tolerance ladder at tt and ff_cold, extracted core and main bias
 tolerance: layout
 	signoff extract signoff/lna_core.toml lna_core
+	signoff extract signoff/bias_cgm.toml bias_cgm
 	$(PYTHON) doc/twotone_tolerance.py
 
 # S21 and IIP3 with the drawn constant-gm bias and with an ideal source, every corner and crossing
@@ -65,9 +70,10 @@ tracking: layout
 	signoff extract signoff/bias_cgm.toml bias_cgm
 	$(PYTHON) doc/bias_tracking.py
 
-# single-tone compression at tt, extracted core
+# single-tone compression at tt, extracted core and main bias
 compression: layout
 	signoff extract signoff/lna_core.toml lna_core
+	signoff extract signoff/bias_cgm.toml bias_cgm
 	$(PYTHON) doc/compression.py
 
 # S21, S11 and noise figure against frequency for the datasheet

@@ -15,7 +15,7 @@ CROSSINGS = ROOT / "signoff/crossings.toml"
 MODEL_FILES = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
 EXTRACTED_CORE = ROOT / "build/extracted/lna_core.spice"
 EXTRACTED_BIAS = ROOT / "build/extracted/bias_cgm.spice"
-SCHEMATIC_CELLS = ("gate_bias", "bias_cgm", "bias_ptat")
+SCHEMATIC_CELLS = ("gate_bias", "bias_ptat")
 PROJECT_PARTS = ("lna_top", "lumped", "trim_table")
 WATCHED = ("spice", "benches", "layout", "measure", "analysis")
 
@@ -92,8 +92,8 @@ def extracted_bias():
 
 
 def project_includes():
-    """Schematic bias cells and the levels above the core."""
-    return [f".include {ROOT}/spice/{name}.spice" for name in SCHEMATIC_CELLS + PROJECT_PARTS]
+    """The extracted main bias, the schematic cells and the levels above the core."""
+    return [extracted_bias()] + [f".include {ROOT}/spice/{name}.spice" for name in SCHEMATIC_CELLS + PROJECT_PARTS]
 
 
 def bench_body(bench):

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from analysis.ngspice_run import run_deck  # noqa: E402
 from analysis.recorded_run import (  # noqa: E402
     RunError,
+    extracted_bias,
     extracted_core,
     project_includes,
     run_name,
@@ -39,7 +40,7 @@ CHECKS = (
     ("tight", "reltol 1e-6", SETTLE, STEP, 1e-6),
     ("default", "reltol 1e-3 (ngspice default)", SETTLE, STEP, 1e-3),
 )
-WORKERS = 3
+WORKERS = 2
 RUN_FOLDER = ROOT / "build/compression"
 
 BODY = """\
@@ -94,7 +95,8 @@ def compression_deck(core, header, pin, settle=SETTLE, window=WINDOW, step=STEP,
 
     core is the text that defines lna_core (an .include of the extraction or
     of a model), header the lines that set the library, corner, temperature,
-    supply and process_index. The bias cells stay schematic.
+    supply and process_index. The main bias is its extraction, and the gate
+    bias and PTAT cell are schematics.
     """
     body = BODY.format(pin=pin, frequency=f"{FREQUENCY:.6g}", step=f"{step:.6g}",
                        stop=f"{settle + window:.6g}", reltol=f"{reltol:g}")
@@ -149,6 +151,7 @@ def main():
 
     try:
         extracted_core()
+        extracted_bias()
     except RunError as error:
         sys.exit(f"compression: {error}")
     RUN_FOLDER.mkdir(parents=True, exist_ok=True)
@@ -194,8 +197,9 @@ def main():
         "=======================",
         "",
         f"One tone at {FREQUENCY / 1e9:g} GHz drives the 100 ohm differential input, and the output is",
-        "the fundamental in a 100 ohm differential load. The core is the extracted layout",
-        "(C only), the bias cells and lumped parts are schematics, and the corner is tt",
+        "the fundamental in a 100 ohm differential load. The core and the constant-gm",
+        "cell are their extracted layouts (C only), as signoff simulates them, the gate",
+        "bias, the PTAT cell and the lumped parts are schematics, and the corner is tt",
         "at 27 C and 1.8 V with the trim code from the table. Each level is a transient",
         f"of {SETTLE * 1e9:g} ns to settle and {WINDOW * 1e9:g} ns to analyse, at a step of {STEP * 1e12:g} ps with reltol {RELTOL:g}.",
         "The gain is the output power over the available input power.",

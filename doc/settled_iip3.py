@@ -14,6 +14,7 @@ from analysis.recorded_run import (  # noqa: E402
     bench_body,
     bench_reltol,
     bench_step,
+    extracted_bias,
     extracted_core,
     run_name,
     substitute,
@@ -35,7 +36,7 @@ RUNS = (
     ("standard tight", 30e-9, BENCH_STEP, TIGHT_RELTOL),
     ("settled tight", 200e-9, BENCH_STEP, TIGHT_RELTOL),
 )
-WORKERS = 3
+WORKERS = 2
 WINDOW_ENDS = (30e-9, 40e-9, 50e-9, 60e-9, 80e-9, 100e-9, 150e-9, 200e-9)
 RUN_FOLDER = ROOT / "build/settled_iip3"
 
@@ -97,10 +98,11 @@ def simulate(job):
 def main():
     try:
         extracted_core()
+        extracted_bias()
     except RunError as error:
         sys.exit(f"settled: {error}")
 
-    # run the lengths, steps and tolerances, three at a time
+    # run the lengths, steps and tolerances, two at a time
     RUN_FOLDER.mkdir(parents=True, exist_ok=True)
     name = run_name("settled", Path(__file__).relative_to(ROOT))
     print(f"settled: {len(RUNS)} runs in {RUN_FOLDER}", file=sys.stderr)
@@ -121,9 +123,10 @@ def main():
         "gives the twotone bench run for 30 ns and for 200 ns, each analysed over its",
         f"last {WINDOW * 1e9:g} ns as the twotone measurement does. The run at half the step",
         f"and the runs at reltol {TIGHT_RELTOL:g} (ten times tighter than the bench's {BENCH_RELTOL:g}) check the numerics.",
-        "The core is the extracted layout (C only), the bias cells and",
-        "lumped parts are schematics, and the corner is tt at 27 C and 1.8 V with the",
-        "trim code from the table.",
+        "The core and the constant-gm cell are their extracted layouts (C only), as",
+        "signoff simulates them, the gate bias, the PTAT cell and the lumped parts are",
+        "schematics, and the corner is tt at 27 C and 1.8 V with the trim code from",
+        "the table.",
         "",
         f"Run: {name}.",
         "",
