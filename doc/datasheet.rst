@@ -94,6 +94,20 @@ and the mirror-copy row at tt, ss_cold and ff_hot), and the three planted
 faults (auxiliary drains crossed, auxiliary mirror short of fingers, and a
 layout drain swap) are caught.
 
+These results predate the retuned drain tank and trim table of commit 6a80eda.
+On the retuned circuit the Two-tone level sweep (extracted core and constant-gm
+cell, make sweep at e39db15) reads the IM3 slope as 2.33 at tt and 1.35 at
+ff_cold, both below 2.5. Its split of each IM3 product shows the cause. From
+-35 to -25 dBm the main pair's part rises at 3.0 dB per dB. The auxiliary part
+starts 1.3 to 1.8 times larger and rises at only 2.8 dB per dB at tt and 2.4 at
+ff_cold, as the auxiliary pair compresses. The cancellation therefore deepens
+with level, and the sum rises more slowly than 3 dB per dB. At ff_cold the
+auxiliary part of the upper product falls below the main part between -30 and
+-25 dBm within 4 degrees of opposition, so that product passes close to a null
+and its slope is 1.35. The lower product stays 32 to 37 degrees from opposition
+and has a slope of 2.64. At tt the ratio comes down to 1.03 and 1.09 at
+-25 dBm, and the slopes are 2.33 (upper) and 2.48 (lower).
+
 IIP3 for a receiver budget
 --------------------------
 
@@ -104,50 +118,56 @@ IM3 matches the main IM3 best. Use the small-signal figure for weaker signals.
    :header-rows: 1
 
    * - Corner
-     - IIP3 at -25 dBm, transistors
-     - IIP3 at -45 dBm, transistors
+     - IIP3 at -25 dBm, iip3 row
+     - IIP3 at -25 dBm, level sweep
+     - IIP3 at -45 dBm, level sweep
      - IIP3 at -45 dBm, model
      - IIP3 at -25 dBm, model
    * - tt
      - +2.99 dBm
-     - +2.79 dBm
+     - +4.56 dBm
+     - +1.47 dBm
      - +2.02 dBm
      - +2.80 dBm
    * - ss_hot
      - -2.47 dBm
+     -
      -
      - -1.65 dBm
      - -2.10 dBm
    * - ss_cold
      - -4.99 dBm
      -
+     -
      - -4.36 dBm
      - -5.07 dBm
    * - ff_hot
      - +2.58 dBm
      -
+     -
      - -0.98 dBm
      - +1.41 dBm
    * - ff_cold
      - -2.10 dBm
-     -
+     - -0.00 dBm
+     - -2.28 dBm
      - -4.30 dBm
      - -2.02 dBm
 
-The transistor figures at -25 dBm are the iip3 row (extracted core, run
-named above the results), the one at -45 dBm is the Two-tone level sweep
-(extracted core, make sweep at 5a1a6ae), and the model figures are the Sweeps
-on the behavioural core (make model-sweep at 229e057). Away from tt the
-linearizer gains only 0.1 to 2 dB at -45 dBm, because the auxiliary IM3 is
-matched to the main IM3 near the test level (see the IIP3 gain in the
-parentheses of that document). For a budget at small signal, take the model's
--45 dBm column, which reads about 0.8 dB low at tt.
+The iip3 row is that of the sign-off named above the results, and the model
+figures are the Sweeps on the behavioural core (make model-sweep at 229e057).
+Both predate the retune of commit 6a80eda and have not been retaken. The level
+sweep columns are the Two-tone level sweep of the retuned circuit (extracted
+core and constant-gm cell, make sweep at e39db15), run at tt and ff_cold. The
+auxiliary IM3 is matched to the main IM3 near the test level, so at -45 dBm
+the linearizer gains only 3.2 dB at tt and nothing at ff_cold (-0.1 dB). For a
+budget at small signal, take the -45 dBm figures of the level sweep.
 
-The 30 ns two-tone run of the specification is not settled. At tt the IIP3 is
-+2.99 dBm at 30 ns and +3.16 dBm at 200 ns, and +3.18 dBm at 200 ns with
-reltol 1e-5 (extracted core, Settled two-tone IIP3, make settled at 5c81181),
-so the settled figure meets the stretch goal of +3 dBm that the 30 ns figure
-misses by 0.01 dB.
+The 30 ns two-tone run of the specification is not settled. On the retuned
+circuit at tt the IIP3 is +4.56 dBm at 30 ns and +4.66 dBm at 200 ns, and
++4.65 dBm at 200 ns with reltol 1e-4 (extracted core and constant-gm cell,
+Settled two-tone IIP3, make settled at a7263e6), so the 30 ns figure reads
+0.10 dB low.
 
 Typical curves
 --------------
@@ -159,8 +179,9 @@ top of one another), and the noise figure at tt, on the extracted core
 
 .. image:: curves.png
 
-IIP3 and IM3 against input level at tt, auxiliary tail on and off (extracted
-core, Two-tone level sweep):
+Output tone and worse IM3 product against input level at tt and ff_cold, with
+the auxiliary tail on and off (extracted core and constant-gm cell, Two-tone
+level sweep, make sweep at e39db15):
 
 .. image:: level_sweep.png
 

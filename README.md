@@ -48,7 +48,9 @@ The datasheet (`doc/datasheet.rst`) gives every row at every corner and crossing
 | Model IIP3 less transistor IIP3 | -1.5 to 1.5 dB | -0.20 dB | -1.17 dB (ff_hot) | |
 | Fitted auxiliary mirror ratio (project row) | 3.4 to 4.6 | 3.94 | 3.62 (ss_cold) | |
 
-At tt the IIP3 gain holds from -45 to -25 dBm a tone (6.6 to 7.0 dB, IIP3 +2.8 to +3.0 dBm) and falls to 4.3 dB at -20 dBm, on the extracted core (`doc/level_sweep.rst`, `make sweep` at commit 5a1a6ae). The auxiliary part of each IM3 product shrinks with level as the auxiliary pair compresses. At the fast corners it starts further from the main part, so the IM3 slope row is open at ff_hot (2.43) and ff_cold (1.57). Every unmet row is listed, with its reason, in `signoff/pending`, which CI prints.
+The table predates the retuned drain tank and trim table of commit 6a80eda. On the retuned circuit, with the core and the constant-gm cell extracted, the two-tone level sweep (`doc/level_sweep.rst`, `make sweep` at commit e39db15) gives an IIP3 gain at tt that rises from 3.2 dB at -45 dBm a tone to 6.4 dB at -25 dBm (IIP3 +1.5 to +4.6 dBm) and falls to 3.2 dB at -20 dBm. At ff_cold it rises from -0.1 to 2.4 dB over the same levels (IIP3 -2.3 to 0.0 dBm).
+
+The same sweep splits each IM3 product into the main pair's part and the auxiliary part, and the split accounts for the IM3 slope row. From -35 to -25 dBm the main part rises at 3.0 dB per dB at both corners. The auxiliary part rises more slowly as the auxiliary pair compresses (2.8 dB per dB at tt, 2.4 at ff_cold) and starts above the main part (1.3 to 1.4 times at tt and 1.6 to 1.8 times at ff_cold, at -35 dBm). The two therefore cancel more deeply as the level rises, and the sum rises more slowly than either part. At tt the ratio comes down to 1.03 and 1.09 at -25 dBm, 10 to 12 degrees from opposition, and the slopes are 2.33 (upper product) and 2.48 (lower). At ff_cold the auxiliary part falls below the main part between -30 and -25 dBm. The upper product is within 4 degrees of opposition, so it passes close to a null there and its output rises only 2.8 dB from -30 to -25 dBm, which gives a slope of 1.35. The lower product stays 32 to 37 degrees from opposition, cannot null, and has a slope of 2.64. The low slope thus marks the cancellation null lying inside the slope range, at tt as well as at ff_cold. These are the slopes that the im3_slope row reads, 2.33 at tt and 1.35 at ff_cold, both below 2.5. Every unmet row is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Planted faults
 
@@ -64,7 +66,7 @@ Each planted fault is a patch in `tests/faults/`, applied by signoff to a copy o
 
 You can terminate the common mode of the input and of the output with any passive impedance: the common-mode two-port has a mu factor of 1 or more from 0.1 to 10 GHz at every corner and crossing, so no passive termination makes it oscillate. The benches tried 25 ohm at both sides and an open output common mode, and the function bench adds a 50 mV common-mode step at its input. The drain inductor must be one centre-tapped spiral with a coupling of about 0.9 between its halves. On the schematic, a coupling of 0.7 lowered the IIP3 gain at tt from 7.6 to 6.3 dB (design notes).
 
-The IIP3 at -25 dBm a tone is not the small-signal IIP3. Use the level sweep when you budget a receiver for weaker signals. The 30 ns two-tone run that the specification sets is not settled. At tt on the extracted core it gives +2.99 dBm, and the same bench run for 200 ns gives +3.16 dBm (+3.18 dBm at reltol 1e-5), so the 30 ns figure is 0.17 dB low (Settled two-tone IIP3, `make settled` at 5c81181).
+The IIP3 at -25 dBm a tone is not the small-signal IIP3. Use the level sweep when you budget a receiver for weaker signals. The 30 ns two-tone run that the specification sets is not settled. At tt on the extracted core and constant-gm cell it gives +4.56 dBm, and the same bench run for 200 ns gives +4.66 dBm (+4.65 dBm at reltol 1e-4), so the 30 ns figure is 0.10 dB low (Settled two-tone IIP3, `make settled` at a7263e6).
 
 A single tone at 2.1 GHz compresses the gain by 1 dB at an input of -11.25 dBm (output -1.34 dBm) at tt on the extracted core, from a small-signal gain of 10.91 dB (Single-tone compression, `make compression` at 5c81181). Near compression, ngspice's default reltol of 1e-3 lets integration error lift the cascode gate by about 30 mV and reads the gain 0.13 dB high, so run large-signal benches of your own at reltol 1e-5.
 
@@ -94,7 +96,7 @@ This passes the tests of the measurement code:
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`make layout` draws the core into `build/gds/`, and `make model` compiles the behavioural core (`model/lna_core.va`) with OpenVAF into `build/model/`, where the models configuration loads it. `make signoff` runs the whole sign-off of the three configurations (the drawn core alone, the locked corners and the crossings), and `make sweep` records the two-tone level sweep on the extracted core (`doc/level_sweep.rst` and `doc/level_sweep.png`). `make model-sweep`, `make settled`, `make compression` and `make curves` record the other sweeps of the datasheet, and `make touchstone` writes the S-parameters of each corner to `build/touchstone/`.
+`make layout` draws the core into `build/gds/`, and `make model` compiles the behavioural core (`model/lna_core.va`) with OpenVAF into `build/model/`, where the models configuration loads it. `make signoff` runs the whole sign-off of the three configurations (the drawn core alone, the locked corners and the crossings), and `make sweep` records the two-tone level sweep at tt and ff_cold on the extracted core and constant-gm cell (`doc/level_sweep.rst` and `doc/level_sweep.png`). `make model-sweep`, `make settled`, `make compression` and `make curves` record the other sweeps of the datasheet, and `make touchstone` writes the S-parameters of each corner to `build/touchstone/`.
 
 ## Layout
 
@@ -136,7 +138,7 @@ The project needs ngspice (45), OpenVAF, the sky130A kit under `$PDK_ROOT`, Pyth
 | doc/design_review.rst | The review cases of the plan, their fixes and the runs that cover them |
 | doc/design_notes.rst | Design failures met, with cause and fix |
 | doc/volterra_analysis.rst | First-cut sizing of the linearizer from the power-series and Volterra analysis |
-| doc/level_sweep.rst | Recorded two-tone level sweep at tt on the extracted core, with each IM3 product split into its main and auxiliary parts |
+| doc/level_sweep.rst | Recorded two-tone level sweep at tt and ff_cold on the extracted core and constant-gm cell, with each IM3 product split into its main and auxiliary parts |
 | doc/crossings.rst | The shortest bench of each block at the crossings of the supply and temperature ranges, outside CI |
 | doc/datasheet.rst | The datasheet: pins, operating conditions, results at every corner and crossing, curves, trim, lumped parts, layout, the model and what is not verified |
 | doc/datasheet_results.rst | Results tables of the datasheet, generated by doc/datasheet_tables.py from a whole sign-off run |
