@@ -801,7 +801,7 @@ Ld raised the lower product (ideal reference, tt):
 
 Cd is now a 9 um square and Ld is coupled at 0.8. Each DAC unit is half as
 wide (24 uA at tt), so code 3 sits at the tt optimum, and the trim search
-(trim bench at commit 9297e48 with these changes) gives codes 3, 6, 1, 3
+(trim bench of ``signoff run`` at commit 6a80eda, both configurations) gives codes 3, 6, 1, 3
 and 2 as the best of the five process corners. A larger Lo or Cd raises S21
 by 0.3 to 0.4 dB per step, but every such tank put the tt optimum between two
 codes and left the gain at 5.8 to 6.2 dB.
