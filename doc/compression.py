@@ -31,7 +31,7 @@ WINDOW = 10e-9
 STEP = 2e-12
 # Tighten reltol from the default 1e-3 to 1e-5. At 1e-3 the cascode gate, which
 # has no DC path but its 30 um poly resistor, collects integration error near
-# compression and sits 40 mV above vdd, and the gain at -10.5 dBm reads 0.2 dB high.
+# compression and sits 21 mV above vdd, and the gain at -10 dBm reads 0.08 dB high.
 RELTOL = 1e-5
 CHECKS = (
     ("short", "20 ns settle", 20e-9, STEP, RELTOL),

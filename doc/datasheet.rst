@@ -190,10 +190,12 @@ core (Sweeps on the behavioural core):
 
 .. image:: model_sweep.png
 
-Single-tone compression at tt on the extracted core gives an input P1dB of
--11.25 dBm and an output P1dB of -1.34 dBm (Single-tone compression, make
-compression at 5c81181, reltol 1e-5), where the model gives -11.16 dBm
-(Sweeps on the behavioural core). The transistors' curve at tt:
+Single-tone compression at tt on the retuned circuit gives an input P1dB of
+-9.86 dBm and an output P1dB of +0.54 dBm from a small-signal gain of 11.40 dB
+(extracted core and constant-gm cell, Single-tone compression, make
+compression at a7263e6, reltol 1e-5). The model's -11.16 dBm (Sweeps on the
+behavioural core) is from the circuit before the retune. The transistors'
+curve at tt:
 
 .. image:: compression.png
 
@@ -340,5 +342,5 @@ Not verified
 - The model's compression runs (make model-sweep at 229e057) used ngspice's
   default reltol of 1e-3. On the transistors that tolerance lets the cascode
   gate drift above vdd near compression and reads the gain there about
-  0.2 dB high (Single-tone compression), so the model's P1dB figures may read
+  0.1 dB high (Single-tone compression), so the model's P1dB figures may read
   a little high.
