@@ -57,7 +57,7 @@ def differential(matrices):
 
 
 def noise_curve():
-    """Noise figure at tt on the extracted core over a wider band than the noise bench."""
+    """Noise figure at tt on the extracted core and main bias over a wider band than the noise bench."""
     body = bench_body("noise.sp")
     band = f"lin {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}"
     body = substitute(body, "noise v(outp,outn) vemf lin 5 2.0e9 2.2e9", f"noise v(outp,outn) vemf {band}", "noise")
@@ -99,7 +99,8 @@ def main():
         axis.axvspan(2.0, 2.2, color="0.9")
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=7)
-    figure.suptitle("apd_lna, extracted core: S-parameters at the five corners, noise at tt", fontsize=10)
+    figure.suptitle("apd_lna, extracted core and constant-gm cell: S-parameters at the five corners, noise at tt",
+                    fontsize=10)
     figure.text(0.01, 0.01, f"{name}; S-parameters from make touchstone", fontsize=6)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/curves.png")
