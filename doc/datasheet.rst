@@ -173,9 +173,9 @@ Typical curves
 --------------
 
 S21 and S11 against frequency at the five corners (ss_hot and ss_cold lie on
-top of one another), and the noise figure at tt, on the extracted core
-(make curves at 1ffd6ef, with the Touchstone files of make touchstone at
-8337e42):
+top of one another, as do ff_hot and ff_cold), and the noise figure at tt, on
+the retuned circuit with the extracted core and constant-gm cell (make curves
+at 89d3b25, which runs make touchstone first for its S-parameters):
 
 .. image:: curves.png
 
