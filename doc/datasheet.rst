@@ -99,14 +99,15 @@ On the retuned circuit the Two-tone level sweep (extracted core and constant-gm
 cell, make sweep at e39db15) reads the IM3 slope as 2.33 at tt and 1.35 at
 ff_cold, both below 2.5. Its split of each IM3 product shows the cause. From
 -35 to -25 dBm the main pair's part rises at 3.0 dB per dB. The auxiliary part
-starts 1.3 to 1.8 times larger and rises at only 2.8 dB per dB at tt and 2.4 at
-ff_cold, as the auxiliary pair compresses. The cancellation therefore deepens
+is 1.3 to 1.8 times larger at -35 dBm and rises at only 2.8 dB per dB at tt and
+2.4 at ff_cold, as the auxiliary pair compresses. The cancellation therefore deepens
 with level, and the sum rises more slowly than 3 dB per dB. At ff_cold the
 auxiliary part of the upper product falls below the main part between -30 and
 -25 dBm within 4 degrees of opposition, so that product passes close to a null
 and its slope is 1.35. The lower product stays 32 to 37 degrees from opposition
-and has a slope of 2.64. At tt the ratio comes down to 1.03 and 1.09 at
--25 dBm, and the slopes are 2.33 (upper) and 2.48 (lower).
+and has a slope of 2.64. At tt the auxiliary part comes down to 1.03 and 1.09
+times the main part at -25 dBm, and the slopes are 2.33 (upper) and 2.48
+(lower).
 
 IIP3 for a receiver budget
 --------------------------
