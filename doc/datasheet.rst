@@ -101,14 +101,15 @@ The Two-tone level sweep (extracted core and constant-gm
 cell, make sweep at e39db15) reads the IM3 slope as 2.33 at tt and 1.35 at
 ff_cold, both below 2.5. Its split of each IM3 product shows the cause. From
 -35 to -25 dBm the main pair's part rises at 3.0 dB per dB. The auxiliary part
-starts 1.3 to 1.8 times larger and rises at only 2.8 dB per dB at tt and 2.4 at
-ff_cold, as the auxiliary pair compresses. The cancellation therefore deepens
+is 1.3 to 1.8 times larger at -35 dBm and rises at only 2.8 dB per dB at tt and
+2.4 at ff_cold, as the auxiliary pair compresses. The cancellation therefore deepens
 with level, and the sum rises more slowly than 3 dB per dB. At ff_cold the
 auxiliary part of the upper product falls below the main part between -30 and
 -25 dBm within 4 degrees of opposition, so that product passes close to a null
 and its slope is 1.35. The lower product stays 32 to 37 degrees from opposition
-and has a slope of 2.64. At tt the ratio comes down to 1.03 and 1.09 at
--25 dBm, and the slopes are 2.33 (upper) and 2.48 (lower).
+and has a slope of 2.64. At tt the auxiliary part comes down to 1.03 and 1.09
+times the main part at -25 dBm, and the slopes are 2.33 (upper) and 2.48
+(lower).
 
 Mismatch at tt
 ~~~~~~~~~~~~~~
@@ -240,9 +241,9 @@ Typical curves
 --------------
 
 S21 and S11 against frequency at the five corners (ss_hot and ss_cold lie on
-top of one another), and the noise figure at tt, on the extracted core
-(make curves at 1ffd6ef, with the Touchstone files of make touchstone at
-8337e42):
+top of one another, as do ff_hot and ff_cold), and the noise figure at tt, on
+the retuned circuit with the extracted core and constant-gm cell (make curves
+at 89d3b25, which runs make touchstone first for its S-parameters):
 
 .. image:: curves.png
 
@@ -257,10 +258,12 @@ core (Sweeps on the behavioural core):
 
 .. image:: model_sweep.png
 
-Single-tone compression at tt on the extracted core gives an input P1dB of
--11.25 dBm and an output P1dB of -1.34 dBm (Single-tone compression, make
-compression at 5c81181, reltol 1e-5), where the model gives -11.16 dBm
-(Sweeps on the behavioural core). The transistors' curve at tt:
+Single-tone compression at tt on the retuned circuit gives an input P1dB of
+-9.86 dBm and an output P1dB of +0.54 dBm from a small-signal gain of 11.40 dB
+(extracted core and constant-gm cell, Single-tone compression, make
+compression at a7263e6, reltol 1e-5). The model's -11.16 dBm (Sweeps on the
+behavioural core) is from the circuit before the retune. The transistors'
+curve at tt:
 
 .. image:: compression.png
 
@@ -465,5 +468,5 @@ Not verified
 - The model's compression runs (make model-sweep at 229e057) used ngspice's
   default reltol of 1e-3. On the transistors that tolerance lets the cascode
   gate drift above vdd near compression and reads the gain there about
-  0.2 dB high (Single-tone compression), so the model's P1dB figures may read
+  0.1 dB high (Single-tone compression), so the model's P1dB figures may read
   a little high.
