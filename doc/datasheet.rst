@@ -192,39 +192,39 @@ IM3 matches the main IM3 best. Use the small-signal figure for weaker signals.
      - IIP3 at -45 dBm, model
      - IIP3 at -25 dBm, model
    * - tt
-     - +2.99 dBm
+     - +4.56 dBm
      - +4.56 dBm
      - +1.47 dBm
-     - +2.02 dBm
-     - +2.80 dBm
+     - +1.55 dBm
+     - +4.73 dBm
    * - ss_hot
-     - -2.47 dBm
+     - +0.50 dBm
      -
      -
-     - -1.65 dBm
-     - -2.10 dBm
+     - +1.13 dBm
+     - +0.58 dBm
    * - ss_cold
-     - -4.99 dBm
+     - -3.81 dBm
      -
      -
-     - -4.36 dBm
-     - -5.07 dBm
+     - -2.88 dBm
+     - -3.79 dBm
    * - ff_hot
-     - +2.58 dBm
+     - -0.05 dBm
      -
      -
-     - -0.98 dBm
-     - +1.41 dBm
+     - +0.38 dBm
+     - +0.87 dBm
    * - ff_cold
-     - -2.10 dBm
+     - -0.00 dBm
      - -0.00 dBm
      - -2.28 dBm
-     - -4.30 dBm
-     - -2.02 dBm
+     - -2.36 dBm
+     - +0.48 dBm
 
 The iip3 row is that of the sign-off named above the results, and the model
-figures are the Sweeps on the behavioural core (make model-sweep at 229e057).
-Both predate the retune of commit 6a80eda and have not been retaken. The level
+figures are the Sweeps on the behavioural core (make model-sweep at 0251d8e).
+The level
 sweep columns are the Two-tone level sweep of the retuned circuit (extracted
 core and constant-gm cell, make sweep at e39db15), run at tt and ff_cold. The
 auxiliary IM3 is matched to the main IM3 near the test level, so at -45 dBm
@@ -455,17 +455,21 @@ Not verified
   1.62 V and 85 C, sf and fs at 1.8 V and ss at 1.98 V and -40 C were run
   outside CI on an earlier commit of the extracted core (Crossings outside
   CI).
-- The bias cells, the gate bias and the parts outside the core are not drawn.
-  Their wiring and the core's gate resistance (about 11 ohm a side for M1, an
-  estimate in the layout script) are not in the extraction, which is C only.
+- The PTAT cell, the gate bias and the parts outside the core are not drawn.
+  The core and the constant-gm cell are extracted with capacitance only. The
+  core's wiring resistance is an estimate from its layout script, carried at
+  its ports as resistors in the top level; its inner nets' resistance (table
+  under Layout) is in no simulation.
 - The inductors are lumped models with an assumed Q, not extracted spirals.
-- S11 keeps 0.76 dB of margin at ff with high passives, 85 C and 1.62 V, and
-  S21 0.91 dB at tt.
-- The model's capacitances are linear at the bias, and it is checked against
-  the transistors at the -25 dBm two-tone point only. At ff_hot it reads the
-  IIP3 1.17 dB low, the least margin of the five corners.
-- Mismatch is run at tt only (30 fixed seeds), on the CMRR row.
-- The model's compression runs (make model-sweep at 229e057) used ngspice's
+- S21 keeps 0.34 dB of margin at ss_hot, short of the 0.5 dB aimed for, and
+  S11 1.21 dB at ss with low passives, -40 C and 1.62 V.
+- The model's capacitances are linear at the bias except the cascodes' drain
+  charge, and it is checked against the transistors at the -25 dBm two-tone
+  point only. At ff_hot it reads the IIP3 0.92 dB high, the least margin of the
+  five corners (model bench at commit be73a89).
+- Mismatch is run at tt only, with fixed seeds: 30 samples on the CMRR, S21
+  and main tail rows and 10 on the IIP3 row.
+- The model's compression runs (make model-sweep at 0251d8e) used ngspice's
   default reltol of 1e-3. On the transistors that tolerance lets the cascode
   gate drift above vdd near compression and reads the gain there about
   0.1 dB high (Single-tone compression), so the model's P1dB figures may read

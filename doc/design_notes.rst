@@ -281,6 +281,17 @@ weak inversion in which its third-order term fell fastest with level. At the
 fast corners the slope is still 2.43 (ff_hot) and 1.57 (ff_cold), so the row
 stays open there.
 
+The ff_cold figure of 1.57, and the reading of it above, came from a run at
+the default tolerance with the upper product deep in its notch, where the
+design review later found 1.9 dB of integration error. On the retuned circuit,
+at the converged tolerance (Two-tone tolerance), the level sweep (make sweep
+at e39db15) gives 2.33 at tt and 1.35 at ff_cold. Its split shows that the
+auxiliary part rises more slowly than the main part at both corners, so the
+cancellation deepens with level. At ff_cold the upper product's auxiliary part
+falls below its main part between -30 and -25 dBm within 4 degrees of
+opposition and passes close to a null. The low slope is that null inside the
+slope's range, at tt as well, not a property of the fast corners.
+
 Three attempts on the first circuit at a design that met both that row and
 the IIP3 gain of the specification, each a ``signoff sim`` of the twotone
 bench at tt on a copy:

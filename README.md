@@ -162,3 +162,6 @@ The project needs ngspice (45), OpenVAF, the sky130A kit under `$PDK_ROOT`, Pyth
 | doc/settled_iip3.rst | The two-tone IIP3 after 30 ns and after 200 ns at tt (make settled) |
 | doc/compression.rst | Single-tone compression at tt on the extracted core and constant-gm cell (make compression) |
 | doc/touchstone.rst | The Touchstone files of make touchstone |
+| doc/twotone_tolerance.rst | The two-tone tolerance ladder at tt and ff_cold and the chosen reltol and step (make tolerance) |
+| doc/bias_tracking.rst | S21 and IIP3 with the drawn constant-gm cell against an ideal main reference, at every corner and crossing (make tracking) |
+| doc/attempts/ | The three recorded attempts at the IM3 slope row |
