@@ -115,7 +115,7 @@ Mismatch at tt
 ~~~~~~~~~~~~~~
 
 Three rows sample device mismatch at tt with fixed seeds, and each holds in
-every sample (signoff run at commit 6a80eda):
+every sample (.ci/run at commit c133bad):
 
 .. list-table::
    :header-rows: 1
@@ -127,22 +127,22 @@ every sample (signoff run at commit 6a80eda):
      - Limit
    * - S21 at 2.1 GHz
      - 30
-     - 11.42 dB
-     - 11.28 dB
+     - 11.39 dB
+     - 11.23 dB
      - at least 10 dB
    * - IIP3 at -25 dBm a tone
      - 10
-     - +4.47 dBm
-     - +3.98 dBm
+     - +4.46 dBm
+     - +4.05 dBm
      - at least -7 dBm
    * - Main tail current, sigma over mean
      - 30
-     - 5.02 mA
-     - 3.0 %
+     - 4.96 mA
+     - 3.5 %
      - at most 5 %
 
 For the main tail the table gives the mean current and the spread. The CMRR
-row is sampled the same way (30 samples, least 40.9 dB).
+row is sampled the same way (30 samples, least 41.0 dB).
 
 Supply power
 ~~~~~~~~~~~~
@@ -150,7 +150,7 @@ Supply power
 The specification limits supply power at tt alone. The constant-gm bias keeps
 the main pair's transconductance, not its current, so the current rises with
 temperature and with low-resistance passives. The powerup bench gives, after
-power-up (signoff run at commit 6a80eda):
+power-up (.ci/run at commit c133bad):
 
 .. list-table::
    :header-rows: 1

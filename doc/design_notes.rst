@@ -733,6 +733,13 @@ on M2 or M3, or a wider auxiliary mirror. Each of these moves the cascode
 node's swing or the auxiliary source's capacitance, on which the IM3
 cancellation depends.
 
+The retune that followed (Linearizer lost on the redrawn core) halved the
+DAC's unit and moved the tt code to 3, so the auxiliary reference at tt fell
+from 108 to 72 uA. The mirror bench now feeds both references at their tt
+values, 72 uA into iaux and the constant-gm cell's 123 uA into imain (it was
+100 uA), and the row reads 9.73 % at ss_cold and 1.62 V (``signoff run
+signoff/lna_core.toml`` in .ci/run at commit c133bad). Its margin is 0.27 %.
+
 Constant-gm layout broken by the core's redraw
 -----------------------------------------------
 

@@ -282,9 +282,9 @@ another run. Figures in G1 to G4 are hand estimates.
        2.2 % over 30 seeds (``signoff sim signoff/bias_cgm.toml cgm_design
        --corner tt --samples 30 --schematic`` at commit 41288d2). The
        drawn cell has the pair in common centroid with dummies and the PMOS
-       units interleaved. Over 30 samples at tt the main tail spreads 3.0 %
-       and S21 lies from 11.28 to 11.56 dB; over 10 samples IIP3 lies from
-       +3.98 to +4.61 dBm.
+       units interleaved. Over 30 samples at tt the main tail spreads 3.5 %
+       and S21 lies from 11.23 to 11.55 dB, and over 10 samples IIP3 lies
+       from +4.05 to +4.62 dBm (.ci/run at commit c133bad).
      - main_tail_spread, s21_mismatch and iip3_mismatch rows;
        signoff/bias_cgm.toml (DRC, LVS, imain_supply row)
    * - F2
@@ -323,7 +323,8 @@ another run. Figures in G1 to G4 are hand estimates.
        a corner, the critical path of a 29-minute CI.
      - minor
      - A pulse train of breakpoints holds the step only while the tone runs.
-     - CI time
+     - CI time: .ci/run on a clean clone of commit c133bad with an empty
+       HOME took 10 min 48 s on 8 cores
    * - F6
      - The im3_slope row's out_of_reach held three sentences, and signoff
        reported that there was no file for each.
@@ -374,4 +375,5 @@ another run. Figures in G1 to G4 are hand estimates.
        (slope_run = 0: trim searches and mismatch samples), the trim codes run
        in parallel workers, and the function bench's step is limited to the
        tone (F5). The 8 ps step of F3 is cheaper than the former 2 ps.
-     - CI time
+     - CI time: 10 min 48 s for the whole of .ci/run with the new rows
+       (commit c133bad, clean clone, empty HOME, 8 cores)

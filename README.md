@@ -27,29 +27,32 @@ apd_lna is a 2.1 GHz fully differential low-noise amplifier for the receive path
 
 ## Results
 
-The datasheet (`doc/datasheet.rst`) gives every row at every corner and crossing. The core lna_core is simulated from its extracted layout (C only, by Magic through signoff). The gate bias, the two bias cells and the lumped parts are schematics. signoff prints such rows as "on the schematic", because part of the circuit is still schematic. The figures come from `.ci/run` on a clean clone of commit 1ffd6ef (finished 2026-12-23 17:06 UTC, `signoff run signoff/apd_lna.toml` and `signoff run signoff/crossings.toml`; the first ended SIGNOFF OPEN with its open row in `signoff/pending`, the second SIGNOFF PASS). The locked corners are tt (1.8 V, 27 C), ss with high passives at 1.62 V and ff with low passives at 1.98 V, each at -40 and 85 C. The crossings are ff with high passives (-40 C at 1.98 V, 85 C at 1.62 V) and ss with low passives (-40 C at 1.62 and at 1.98 V).
+The datasheet (`doc/datasheet.rst`) gives every row at every corner and crossing. The core lna_core and the constant-gm cell bias_cgm are simulated from their extracted layouts (C only, by Magic through signoff), with the core's port wiring resistance as resistors in the top level. The gate bias, the PTAT cell and the lumped parts are schematics. signoff prints such rows as "on the schematic", because part of the circuit is still schematic. The figures come from `.ci/run` on a clean clone of commit c133bad with an empty HOME (finished 2026-12-24 02:34 UTC in 10 min 48 s on 8 cores, `signoff run signoff/apd_lna.toml` and `signoff run signoff/crossings.toml`; the first ended SIGNOFF OPEN with its open row in `signoff/pending`, the second SIGNOFF PASS). The locked corners are tt (1.8 V, 27 C), ss with high passives at 1.62 V and ff with low passives at 1.98 V, each at -40 and 85 C. The crossings are ff with high passives (-40 C at 1.98 V, 85 C at 1.62 V) and ss with low passives (-40 C at 1.62 and at 1.98 V).
 
 | Row | Limit | tt | Worst locked corner | Worst crossing |
 |---|---|---|---|---|
-| Transducer gain Sdd21 at 2.1 GHz | at least 10 dB | 10.91 dB | 10.91 dB (tt) | 10.33 dB (ffhi_hot) |
-| Sdd11, 2.0 to 2.2 GHz | at most -8 dB | -13.91 dB | -8.91 dB (ff_cold) | -8.76 dB (ffhi_hot) |
-| Noise figure at 2.1 GHz | at most 5 dB | 2.66 dB | 3.41 dB (ss_hot) | 3.21 dB (ffhi_hot) |
-| IIP3, two tones of -25 dBm at 2.05 and 2.15 GHz | at least -7 dBm | +2.99 dBm | -4.99 dBm (ss_cold) | -3.30 dBm (ffhi_cold) |
-| IIP3 gain over the auxiliary tail off (tt only) | at least 6 dB | 6.98 dB | | |
-| Common-mode to differential rejection, 30 mismatch samples (tt only) | at least 25 dB | 41.40 dB (least sample) | | |
-| Auxiliary tail VDS at ss_cold, 1.62 V | at least 100 mV | | 125.5 mV (ss_cold) | 137.9 mV (sslo_cold) |
-| Supply power (tt only) | at most 12 mW | 9.49 mW | | |
-| Rollett K, 0.1 to 10 GHz | above 1 | 14.90 | 5.99 (ff_cold) | 8.42 (sslo_cold) |
-| Gain of a -30 dBm tone from power-up | at least 10 dB | 10.92 dB | 10.92 dB (tt) | |
-| Common-mode mu, 0.1 to 10 GHz (project row) | at least 1 | 1.006 | 1.006 (ss_hot) | 1.006 (ffhi_hot) |
-| Common-mode input resistance, output common mode open (project row) | at least 0 ohm | 9.0 ohm | 2.1 ohm (ss_cold) | 5.8 ohm (sslo_cold_hv) |
-| Auxiliary tail change from 1.62 to 1.98 V (project row) | at most 10 % | 5.2 % | 8.6 % (ss_cold) | 8.0 % (sslo_cold) |
-| Trim table loss against the best code (project row) | at most 1 dB | 0 dB | 0.32 dB (ff_hot) | 0.95 dB (ffhi_cold) |
-| IM3 slope, -35 to -25 dBm (project row) | 2.5 to 3.5 | 3.10 | 1.57 (ff_cold, missed) | |
-| Model IIP3 less transistor IIP3 | -1.5 to 1.5 dB | -0.20 dB | -1.17 dB (ff_hot) | |
-| Fitted auxiliary mirror ratio (project row) | 3.4 to 4.6 | 3.94 | 3.62 (ss_cold) | |
+| Transducer gain Sdd21 at 2.1 GHz | at least 10 dB | 11.40 dB | 10.34 dB (ss_hot) | 10.66 dB (ffhi_cold) |
+| Sdd11, 2.0 to 2.2 GHz | at most -8 dB | -13.40 dB | -9.24 dB (ss_hot) | -9.21 dB (sslo_cold) |
+| Noise figure at 2.1 GHz | at most 5 dB | 2.13 dB | 3.25 dB (ss_hot) | 2.84 dB (ffhi_hot) |
+| IIP3, two tones of -25 dBm at 2.05 and 2.15 GHz | at least -7 dBm | +4.56 dBm | -3.81 dBm (ss_cold) | +0.36 dBm (sslo_cold) |
+| IIP3 gain over the auxiliary tail off (tt only) | at least 6 dB | 6.42 dB |  |  |
+| Common-mode to differential rejection, 30 mismatch samples (tt only) | at least 25 dB | 41.01 dB (least sample) |  |  |
+| Auxiliary tail VDS at ss_cold, 1.62 V | at least 100 mV |  | 131.1 mV (ss_cold) | 123.1 mV (sslo_cold) |
+| Supply power (tt only) | at most 12 mW | 10.20 mW |  |  |
+| Rollett K, 0.1 to 10 GHz | above 1 | 9.12 | 4.69 (ff_hot) | 7.79 (sslo_cold) |
+| Gain of a -30 dBm tone from power-up | at least 10 dB | 11.39 dB | 10.32 dB (ss_hot) |  |
+| Common-mode mu, 0.1 to 10 GHz (project row) | at least 1 | 1.005 | 1.005 (ss_hot) | 1.005 (ffhi_hot) |
+| Common-mode input resistance, output common mode open (project row) | at least 0 ohm | 6.5 ohm | 4.3 ohm (ff_cold) | 3.7 ohm (sslo_cold_hv) |
+| Auxiliary tail change from 1.62 to 1.98 V (project row) | at most 10 % | 5.1 % | 8.3 % (ss_cold) | 8.7 % (sslo_cold) |
+| Trim table loss against the best code (project row) | at most 1 dB | 0.00 dB | 0.45 dB (ss_hot) | 0.00 dB (ffhi_cold) |
+| IM3 slope, -35 to -25 dBm (project row) | 2.5 to 3.5 | 2.33 | 1.35 (ff_cold) |  |
+| Model IIP3 less transistor IIP3 | -1.5 to 1.5 dB | +0.20 dB | +0.92 dB (ff_hot) |  |
+| Fitted auxiliary mirror ratio (project row) | 3.4 to 4.6 | 3.97 | 3.78 (ss_cold) |  |
+| Sdd21, 30 mismatch samples at tt (project row) | at least 10 dB | 11.23 dB (least sample) |  |  |
+| IIP3, 10 mismatch samples at tt (project row) | at least -7 dBm | +4.05 dBm (least sample) |  |  |
+| Main tail current spread, sigma over mean, 30 samples at tt (project row) | at most 0.05 | 0.035 |  |  |
 
-The table predates the retuned drain tank and trim table of commit 6a80eda. On the retuned circuit, with the core and the constant-gm cell extracted, the two-tone level sweep (`doc/level_sweep.rst`, `make sweep` at commit e39db15) gives an IIP3 gain at tt that rises from 3.2 dB at -45 dBm a tone to 6.4 dB at -25 dBm (IIP3 +1.5 to +4.6 dBm) and falls to 3.2 dB at -20 dBm. At ff_cold it rises from -0.1 to 2.4 dB over the same levels (IIP3 -2.3 to 0.0 dBm).
+With the core and the constant-gm cell extracted, the two-tone level sweep (`doc/level_sweep.rst`, `make sweep` at commit e39db15) gives an IIP3 gain at tt that rises from 3.2 dB at -45 dBm a tone to 6.4 dB at -25 dBm (IIP3 +1.5 to +4.6 dBm) and falls to 3.2 dB at -20 dBm. At ff_cold it rises from -0.1 to 2.4 dB over the same levels (IIP3 -2.3 to 0.0 dBm).
 
 The same sweep splits each IM3 product into the main pair's part and the auxiliary part, and the split accounts for the IM3 slope row. From -35 to -25 dBm the main part rises at 3.0 dB per dB at both corners. The auxiliary part rises more slowly as the auxiliary pair compresses (2.8 dB per dB at tt, 2.4 at ff_cold) and starts above the main part (1.3 to 1.4 times at tt and 1.6 to 1.8 times at ff_cold, at -35 dBm). The two therefore cancel more deeply as the level rises, and the sum rises more slowly than either part. At tt the ratio comes down to 1.03 and 1.09 at -25 dBm, 10 to 12 degrees from opposition, and the slopes are 2.33 (upper product) and 2.48 (lower). At ff_cold the auxiliary part falls below the main part between -30 and -25 dBm. The upper product is within 4 degrees of opposition, so it passes close to a null there and its output rises only 2.8 dB from -30 to -25 dBm, which gives a slope of 1.35. The lower product stays 32 to 37 degrees from opposition, cannot null, and has a slope of 2.64. The low slope thus marks the cancellation null lying inside the slope range, at tt as well as at ff_cold. These are the slopes that the im3_slope row reads, 2.33 at tt and 1.35 at ff_cold, both below 2.5. Every unmet row is listed, with its reason, in `signoff/pending`, which CI prints.
 
