@@ -280,8 +280,9 @@ benches also terminate the output common mode in 25 ohm (cm_stability row) and
 leave it open (cm_rin_open row); the common-mode input resistance stays
 positive in both. The function bench adds a 50 mV common-mode step at the
 input after power-up and then measures the gain of a -30 dBm tone. The
-centre-tapped drain inductor must couple its halves by about 0.9, because
-that coupling is what damps the common mode.
+centre-tapped drain inductor must couple its halves by about 0.8. The
+coupling damps the common mode and sets the even-order drain impedance on
+which the balance of the two IM3 products depends.
 
 Trim
 ----

@@ -58,17 +58,17 @@ The same sweep splits each IM3 product into the main pair's part and the auxilia
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/`, applied by signoff to a copy of the project, and each must be caught. The results are from the same `.ci/run` at 1ffd6ef.
+Each planted fault is a patch in `tests/faults/`, applied by signoff to a copy of the project, and each must be caught. The results are from the same `.ci/run` at c133bad.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| Auxiliary drains crossed, in the schematic and the layout | aux_crossed.patch | iip3_gain: 0.49 dB at tt (at least 6) |
-| Auxiliary tail output 72 fingers instead of 96, in both views | aux_mirror_short.patch | aux_mirror_ratio of the fitted model: 2.71 at ss_cold (3.4 to 4.6) |
+| Auxiliary drains crossed, in the schematic and the layout | aux_crossed.patch | iip3_gain: 0.08 dB at tt (at least 6) |
+| Auxiliary tail output 72 fingers instead of 96, in both views | aux_mirror_short.patch | aux_mirror_ratio of the fitted model: 2.83 at ss_cold (3.4 to 4.6) |
 | Auxiliary drains swapped in the layout alone | layout_aux_drain_swap.patch | LVS of signoff/lna_core.toml |
 
 ## Operating limits
 
-You can terminate the common mode of the input and of the output with any passive impedance: the common-mode two-port has a mu factor of 1 or more from 0.1 to 10 GHz at every corner and crossing, so no passive termination makes it oscillate. The benches tried 25 ohm at both sides and an open output common mode, and the function bench adds a 50 mV common-mode step at its input. The drain inductor must be one centre-tapped spiral with a coupling of about 0.9 between its halves. On the schematic, a coupling of 0.7 lowered the IIP3 gain at tt from 7.6 to 6.3 dB (design notes).
+You can terminate the common mode of the input and of the output with any passive impedance: the common-mode two-port has a mu factor of 1 or more from 0.1 to 10 GHz at every corner and crossing, so no passive termination makes it oscillate. The benches tried 25 ohm at both sides and an open output common mode, and the function bench adds a 50 mV common-mode step at its input. The drain inductor must be one centre-tapped spiral with a coupling of about 0.8 between its halves. The coupling sets the even-order drain impedance, which balances the two IM3 products: at 0.9 the IIP3 gain at tt fell to 5.75 dB against 6.50 dB at 0.8 (design notes, Linearizer lost on the redrawn core).
 
 The IIP3 at -25 dBm a tone is not the small-signal IIP3. Use the level sweep when you budget a receiver for weaker signals. The 30 ns two-tone run that the specification sets is not settled. At tt on the extracted core and constant-gm cell it gives +4.56 dBm, and the same bench run for 200 ns gives +4.66 dBm (+4.65 dBm at reltol 1e-4), so the 30 ns figure is 0.10 dB low (Settled two-tone IIP3, `make settled` at a7263e6).
 
