@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lna_core import (BAR, BAR_GAP, CONTACT, DIFF, GAP, LI1, LICON, LICON_PITCH, LVTN,  # noqa: E402
                       MCON, MCON_PITCH, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3, NPC, NSDM, PAD,
                       POLY, PSDM, RAIL, STRIP, TAP, TRACK_PITCH, VIA1,
-                      VIA1_SIZE, VIA2, VIA2_SIZE, Canvas, contact_row, snap)
+                      VIA1_SIZE, VIA2, VIA2_SIZE, Canvas, contact_row, snap, tap_strip)
 
 CELL = "bias_cgm"
 
@@ -158,23 +158,6 @@ class Sketch:
 
 
 # taps, resistor and capacitors
-
-def tap_strip(canvas, x0, y0, x1, y1, implant):
-    canvas.box(TAP, x0, y0, x1, y1)
-    canvas.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    canvas.box(LI1, x0, y0, x1, y1)
-    canvas.box(MET1, x0, y0, x1, y1)
-    horizontal = (x1 - x0) > (y1 - y0)
-    span = (x1 - x0) if horizontal else (y1 - y0)
-    centre = (y0 + y1) / 2 if horizontal else (x0 + x1) / 2
-    start = x0 if horizontal else y0
-    for pitch, cut, margin in ((LICON_PITCH, LICON, 0.12), (MCON_PITCH, MCON, 0.06)):
-        for offset in contact_row(span, pitch, CONTACT, margin + 0.3):
-            if horizontal:
-                canvas.square(cut, start + offset, centre, CONTACT)
-            else:
-                canvas.square(cut, centre, start + offset, CONTACT)
-
 
 def draw_resistor(canvas, x0, y0):
     """Horizontal res_high_po with slotted contacts in both heads; returns the head centres."""

@@ -774,9 +774,9 @@ def resistances(g, sign, side):
             "port_gate": m1_gate, "port_source": m1_source, "port_drain": port_drain}
 
 
-def tap_strip(canvas, x0, y0, x1, y1):
+def tap_strip(canvas, x0, y0, x1, y1, implant=PSDM):
     canvas.box(TAP, x0, y0, x1, y1)
-    canvas.box(PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    canvas.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     canvas.box(LI1, x0, y0, x1, y1)
     canvas.box(MET1, x0, y0, x1, y1)
     horizontal = (x1 - x0) > (y1 - y0)
