@@ -837,3 +837,19 @@ best code, under the 6 dB of the specification. The main current was kept.
 ss with passives high takes code 4, 0.45 dB under its best code, and S21 at
 ss_hot is 10.34 dB, 0.16 dB short of the 10.5 dB aim and 0.34 dB over the
 specification's 10 dB.
+
+Main tail mirror over mismatch
+------------------------------
+
+The 30 fixed-seed samples of the bias bench at tt, run again on copies with an
+ammeter in imain (the decks of .ci/run at commit c133bad), give a main
+reference spread of 2.42 % and a main tail spread of 2.77 %, and the tail's
+copy of its reference spreads 1.64 % (mean ratio 40.6). That is over the
+1.5 % aimed for each mirror, although the tail's total spread holds the
+main_tail_spread row (3.5 % in the CI run, limit 5 %). The reference device
+XMMR is 8 by 0.5 um in two fingers, and its threshold mismatch sets most of the
+error. A larger XMMR at the same ratio would need a tail device twice as wide,
+or both devices longer at the cost of the tail's headroom at ff_hot, where the
+tail sits at 0.46 V with 8.3 mA. Neither was drawn. The PMOS mirror of the
+constant-gm cell was not measured apart from the cell.
+

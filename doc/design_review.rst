@@ -285,6 +285,9 @@ another run. Figures in G1 to G4 are hand estimates.
        units interleaved. Over 30 samples at tt the main tail spreads 3.5 %
        and S21 lies from 11.23 to 11.55 dB, and over 10 samples IIP3 lies
        from +4.05 to +4.62 dBm (.ci/run at commit c133bad).
+       The main tail mirror copies with 1.64 % of spread over the same 30
+       seeds, above the 1.5 % aimed for (design notes, Main tail mirror over
+       mismatch), and the PMOS mirror of the cell was not measured apart.
      - main_tail_spread, s21_mismatch and iip3_mismatch rows;
        signoff/bias_cgm.toml (DRC, LVS, imain_supply row)
    * - F2
