@@ -42,18 +42,36 @@ def typical_header():
     return [f".lib {LIBRARY} tt", ".temp 27", ".param vdd=1.8 process_index=0"]
 
 
+def corners():
+    """The locked corners, then the crossings, by name in the order of their files."""
+    table = {}
+    for source in (LIMITS, CROSSINGS):
+        table |= {corner["name"]: corner for corner in tomllib.loads(source.read_text()).get("corner", [])}
+    return table
+
+
+def corner_entry(name):
+    """One corner's entry from the limits or the crossings file."""
+    table = corners()
+    if name not in table:
+        raise RunError(f"no corner {name} in {LIMITS.relative_to(ROOT)} or {CROSSINGS.relative_to(ROOT)}")
+    return table[name]
+
+
+def corner_conditions(name):
+    """Process, passives, supply and temperature of a corner, as its file sets them."""
+    entry = corner_entry(name)
+    passives = f", {entry['res']} passives" if "res" in entry else ""
+    return f"{entry['process']}{passives}, {entry['vdd']:g} V, {entry['temp']:g} C"
+
+
 def corner_header(name):
     """Model includes, temperature and parameters of a locked corner or a crossing, as signoff writes them.
 
     The continuous model files are included one by one, which is much faster
     than the library's .lib sections.
     """
-    corners = {}
-    for source in (LIMITS, CROSSINGS):
-        corners |= {corner["name"]: corner for corner in tomllib.loads(source.read_text()).get("corner", [])}
-    if name not in corners:
-        raise RunError(f"no corner {name} in {LIMITS.relative_to(ROOT)} or {CROSSINGS.relative_to(ROOT)}")
-    corner = corners[name]
+    corner = corner_entry(name)
     process = corner["process"]
     res = corner.get("res", "typical")
     cap = corner.get("cap", "typical")

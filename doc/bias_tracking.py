@@ -4,7 +4,6 @@ import re
 import subprocess
 import sys
 import textwrap
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,10 +13,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from analysis.ngspice_run import run_deck  # noqa: E402
 from analysis.recorded_run import (  # noqa: E402
-    CROSSINGS,
-    LIMITS,
     RunError,
     corner_header,
+    corners,
     extracted_bias,
     extracted_core,
     run_name,
@@ -42,9 +40,7 @@ IDEAL_TOLERANCE = 1e-4
 
 def conditions():
     """Locked corners, then the crossings, in the order of their files."""
-    names = []
-    for source in (LIMITS, CROSSINGS):
-        names += [corner["name"] for corner in tomllib.loads(source.read_text()).get("corner", [])]
+    names = list(corners())
     if NOMINAL not in names:
         raise RunError(f"no corner {NOMINAL} among {', '.join(names)}")
     return names

@@ -5,7 +5,6 @@ import math
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,9 +13,9 @@ sys.path.insert(0, str(ROOT))
 
 from analysis.ngspice_run import run_deck  # noqa: E402
 from analysis.recorded_run import (  # noqa: E402
-    LIMITS,
     RunError,
     bench_body,
+    corner_conditions,
     corner_header,
     extracted_bias,
     extracted_core,
@@ -34,14 +33,6 @@ WINDOW = 20e-9
 WORKERS = 2
 RUN_FOLDER = ROOT / "build/level_sweep"
 PRODUCTS = (("low", "lower"), ("high", "upper"))
-
-
-def conditions(corner):
-    """Process, passives, supply and temperature of a locked corner."""
-    entries = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
-    entry = entries[corner]
-    passives = f", {entry['res']} passives" if "res" in entry else ""
-    return f"{entry['process']}{passives}, {entry['vdd']:g} V, {entry['temp']:g} C"
 
 
 def deck(corner, pin):
@@ -114,7 +105,7 @@ def slopes(results):
 
 def corner_section(corner, results):
     """The tables of one corner."""
-    title = f"{corner} ({conditions(corner)})"
+    title = f"{corner} ({corner_conditions(corner)})"
     lines = [
         "",
         title,
@@ -220,7 +211,7 @@ def plot_corners(results, name):
             axis.plot(levels, tone, "k" + style, marker="o", label=f"tone, auxiliary {state}")
             axis.plot(levels, im3, "r" + style, marker="s", label=f"worse IM3, auxiliary {state}")
         axis.set_xlabel("input power a tone (dBm)")
-        axis.set_title(f"{corner}, {conditions(corner)}", fontsize=9)
+        axis.set_title(f"{corner}, {corner_conditions(corner)}", fontsize=9)
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=7)
     axes[0].set_ylabel("output power (dBm)")

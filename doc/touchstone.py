@@ -4,7 +4,6 @@ import hashlib
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,13 +13,12 @@ import skrf
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from analysis.recorded_run import EXTRACTED_BIAS, EXTRACTED_CORE, RunError, run_name  # noqa: E402
+from analysis.recorded_run import EXTRACTED_BIAS, EXTRACTED_CORE, RunError, corner_conditions, run_name  # noqa: E402
 from measure.sparam import CENTER, MATCH_BAND, mixed_mode, read_network  # noqa: E402
 from measure.touchstone import convert  # noqa: E402
 from measure.wrdata import MeasureError  # noqa: E402
 
 CONFIG = "signoff/apd_lna.toml"
-LIMITS = ROOT / "signoff/apd_lna.limits.toml"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 OUTPUT = ROOT / "build/touchstone"
 WORKERS = 2
@@ -28,14 +26,6 @@ WORKERS = 2
 
 def netlist_lines(path):
     return [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("*")]
-
-
-def conditions(corner):
-    """Process, passives, supply and temperature of a corner, as the limits file sets them."""
-    entries = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
-    entry = entries[corner]
-    passives = f", {entry['res']} passives" if "res" in entry else ""
-    return f"{entry['process']}{passives}, {entry['vdd']:g} V, {entry['temp']:g} C"
 
 
 def simulate(job):
@@ -64,7 +54,7 @@ def simulate(job):
         # write and read back
         comments = [
             "apd_lna S-parameters, four single-ended 50 ohm ports",
-            f"corner {corner}: {conditions(corner)}",
+            f"corner {corner}: {corner_conditions(corner)}",
             f"netlist: lna_core and bias_cgm extracted by Magic (C only) from build/gds, sha256 "
             f"{digests['lna_core']} and {digests['bias_cgm']}; gate_bias, bias_ptat and the lumped parts schematic",
             f"run: {name}, {' '.join(command[:6])}",
@@ -146,7 +136,7 @@ def main():
         "     - Largest Sdd11, 2.0 to 2.2 GHz (dB)",
     ]
     for corner, result in results.items():
-        lines += [f"   * - {corner}", f"     - {conditions(corner)}"]
+        lines += [f"   * - {corner}", f"     - {corner_conditions(corner)}"]
         if "error" in result:
             lines += ["     - failed"] * 5
             continue
