@@ -74,7 +74,9 @@ The IIP3 at -25 dBm a tone is not the small-signal IIP3. Use the level sweep whe
 
 A single tone at 2.1 GHz compresses the gain by 1 dB at an input of -9.86 dBm (output +0.54 dBm) at tt on the extracted core and constant-gm cell, from a small-signal gain of 11.40 dB (Single-tone compression, `make compression` at a7263e6). Near compression, ngspice's default reltol of 1e-3 lets integration error lift the cascode gate by about 20 mV and reads the gain 0.08 dB high, so run large-signal benches of your own at reltol 1e-5.
 
-The trim code is chosen per process corner at 27 C and 1.8 V and held over supply and temperature (`spice/trim_table.spice`). The table holds codes 4, 3, 1, 2 and 1 for process_index 0 to 4 (tt, ss with high passives, ff with low passives, ff with high passives, ss with low passives).
+The trim code is chosen per process corner at 27 C and 1.8 V and held over supply and temperature. Set trim2..0 from the datasheet's Trim table, which gives the code of each process corner (the codes of `spice/trim_table.spice`).
+
+The gain can be below its specified value until the main pair's gate bias has settled through the 3.9 pF input series capacitors and the 40 kohm gate resistors, a time constant of about 0.16 us. The function bench ramps the supply in 100 ns and applies its -30 dBm tone 1.1 us after the ramp ends, about seven of these time constants, and the power-up gain row above is measured there. Allow as long after the supply is up before you rely on the gain.
 
 ## Pins
 
