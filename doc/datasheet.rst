@@ -74,7 +74,7 @@ The gain can be below its specified value until the main pair's gate bias
 has settled through the 3.9 pF input series capacitors and the 40 kohm gate
 resistors, a time constant of about 0.16 us. The function bench ramps the
 supply in 100 ns and applies its -30 dBm tone 1.1 us after the ramp ends,
-about seven of these time constants, and the function rows of the results
+more than five of these time constants, and the function rows of the results
 are measured there. Allow as long after the supply is up before you rely on
 the gain.
 

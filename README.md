@@ -76,7 +76,7 @@ A single tone at 2.1 GHz compresses the gain by 1 dB at an input of -9.86 dBm (o
 
 The trim code is chosen per process corner at 27 C and 1.8 V and held over supply and temperature. Set trim2..0 from the datasheet's Trim table, which gives the code of each process corner (the codes of `spice/trim_table.spice`).
 
-The gain can be below its specified value until the main pair's gate bias has settled through the 3.9 pF input series capacitors and the 40 kohm gate resistors, a time constant of about 0.16 us. The function bench ramps the supply in 100 ns and applies its -30 dBm tone 1.1 us after the ramp ends, about seven of these time constants, and the power-up gain row above is measured there. Allow as long after the supply is up before you rely on the gain.
+The gain can be below its specified value until the main pair's gate bias has settled. The power-up gain row above is measured 1.1 us after the end of a 100 ns supply ramp; allow as long before you rely on the gain (datasheet, Operating conditions).
 
 ## Pins
 
