@@ -380,3 +380,10 @@ another run. Figures in G1 to G4 are hand estimates.
        tone (F5). The 8 ps step of F3 is cheaper than the former 2 ps.
      - CI time: 10 min 48 s for the whole of .ci/run with the new rows
        (commit c133bad, clean clone, empty HOME, 8 cores)
+   * - H8
+     - The README's trim codes (4, 3, 1, 2, 1) differed from the shipped
+       table (3, 4, 1, 3, 2).
+     - minor
+     - The README points to the datasheet's Trim table; the case's stale
+       cell comments remain.
+     - README read against spice/trim_table.spice
